@@ -1,0 +1,203 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_NS = {"div": 40.0, "power_up": 90.0}
+PERIOD_COUNT = 48
+WAKE_GOOD_PERIODS = 32
+WAKE_TOLERANCE = 0.05
+WAKE_TAIL = 1.05
+IPD_WINDOW = 20e-9
+RATIO = 4
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# record and environment
+
+def read_record(path, names):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}")
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0].split()]
+    if len(set(header)) != len(header):
+        raise MeasurementError(f"{path} repeats a column name: {lines[0].strip()}")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} is not numeric: {line.strip()}")
+    data = np.array(rows)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if not np.all(np.diff(data[:, header.index("time")]) > 0):
+        raise MeasurementError(f"{path} has time that does not increase")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def read_positive(variable):
+    text = os.environ.get(variable)
+    if text is None:
+        raise MeasurementError(f"{variable} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{variable} is not a number: {text!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{variable} must be positive: {text!r}")
+    return value
+
+
+# waveform helpers
+
+def crossings(time, values, level, rising):
+    # a sample exactly at the level counts as high, so edges alternate strictly
+    high = values >= level
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    step = values[index + 1] - values[index]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / step
+
+
+def mean_between(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(points, time, values), points) / (stop - start)
+
+
+def high_fraction(time, values, level, start, stop):
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    edges = np.sort(np.concatenate((rises, falls)))
+    edges = edges[(edges > start) & (edges < stop)]
+    bounds = np.concatenate(([start], edges, [stop]))
+    lengths = np.diff(bounds)
+    first_high = np.interp(start, time, values) >= level
+    high = lengths[0::2] if first_high else lengths[1::2]
+    return high.sum() / (stop - start)
+
+
+# figures
+
+def divider_figures(time, out, supply, fin, vdd, settle):
+    level = vdd / 2
+    end = time[-1]
+    if end <= settle:
+        raise MeasurementError(f"record ends at {end * 1e9:.3f} ns, before the settling time")
+
+    rises = crossings(time, out, level, rising=True)
+    rises = rises[rises >= settle]
+    falls = crossings(time, out, level, rising=False)
+
+    if len(rises) > PERIOD_COUNT:
+        rises = rises[:PERIOD_COUNT + 1]
+        periods = np.diff(rises)
+        # first fall at or after each rise, which always lies before the next rise
+        high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+        duty = np.mean(high / periods)
+        current = -mean_between(time, supply, rises[0], rises[-1])
+    else:
+        print(f"only {max(len(rises) - 1, 0)} whole output periods after settling", file=sys.stderr)
+        # the open tail is a lower bound on one more period, so a stalled output reads far from 4
+        tail = end - (rises[-1] if len(rises) else settle)
+        periods = np.append(np.diff(rises), tail)
+        duty = high_fraction(time, out, level, settle, end)
+        current = -mean_between(time, supply, settle, end)
+
+    ratios = periods * fin
+    return {
+        "ratio": ratios[np.argmax(np.abs(ratios - RATIO))],
+        "duty_pct": 100 * duty,
+        "idd_ma": 1e3 * current,
+    }
+
+
+def wake_figures(time, out, pd, supply, fin, vdd):
+    level = vdd / 2
+    pd_falls = crossings(time, pd, level, rising=False)
+    if not len(pd_falls):
+        raise MeasurementError("pd never falls through vdd/2")
+    enable = pd_falls[-1]
+    if enable - IPD_WINDOW < time[0]:
+        raise MeasurementError("record starts less than 20 ns before pd falls")
+    current = -mean_between(time, supply, enable - IPD_WINDOW, enable)
+
+    nominal = RATIO / fin
+    rises = crossings(time, out, level, rising=True)
+    rises = rises[rises > enable]
+    wake = time[-1] - enable
+    if len(rises) and time[-1] - rises[-1] < WAKE_TAIL * nominal:
+        good = np.abs(np.diff(rises) / nominal - 1) <= WAKE_TOLERANCE
+        bad = np.flatnonzero(~good)
+        first = bad[-1] + 1 if len(bad) else 0
+        if len(rises) - 1 - first >= WAKE_GOOD_PERIODS:
+            wake = rises[first] - enable
+
+    return {"t_wake_ns": 1e9 * wake, "ipd_ua": 1e6 * current}
+
+
+# command line
+
+def measure(bench, settle_ns=None):
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    fin = read_positive("SIGNOFF_FIN")
+    vdd = read_positive("SIGNOFF_VDD")
+    path = Path(directory) / f"{bench}.txt"
+
+    if bench == "wake":
+        if settle_ns is not None:
+            raise MeasurementError("--settle-ns does not apply to wake")
+        record = read_record(path, ["time", "v(out)", "v(pd)", "i(vdd)"])
+        return wake_figures(record["time"], record["v(out)"], record["v(pd)"], record["i(vdd)"], fin, vdd)
+
+    settle = SETTLE_NS[bench] if settle_ns is None else settle_ns
+    if not math.isfinite(settle) or settle < 0:
+        raise MeasurementError(f"settling time must be zero or more: {settle}")
+    record = read_record(path, ["time", "v(out)", "i(vdd)"])
+    return divider_figures(record["time"], record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a prescaler bench")
+    parser.add_argument("bench", choices=["div", "wake", "power_up"])
+    parser.add_argument("--settle-ns", type=float)
+    arguments = parser.parse_args(argv)
+    try:
+        figures = measure(arguments.bench, arguments.settle_ns)
+        if not all(math.isfinite(value) for value in figures.values()):
+            raise MeasurementError(f"a figure is not finite: {figures}")
+    except MeasurementError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,379 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "meas" / "prescaler.py"
+specification = importlib.util.spec_from_file_location("prescaler_meas", SCRIPT)
+meas = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(meas)
+
+FIN = 2.0e9
+VDD = 1.8
+PERIOD = 4 / FIN
+RAMP = 30e-12
+STEP = 5e-12
+
+
+# record builders
+
+def square_wave(time, rises, falls, low=0.0, high=VDD):
+    # linear ramps centred on each crossing, so vdd/2 is crossed exactly there
+    edges = sorted([(t, low, high) for t in rises] + [(t, high, low) for t in falls])
+    points = [time[0]]
+    levels = [edges[0][1] if edges else low]
+    for centre, start, stop in edges:
+        points += [centre - RAMP / 2, centre + RAMP / 2]
+        levels += [start, stop]
+    points.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, points, levels)
+
+
+def edges_from_periods(start, periods, duty=0.47):
+    rises = start + np.concatenate(([0.0], np.cumsum(periods)))
+    falls = rises[:-1] + duty * np.asarray(periods)
+    return rises, falls
+
+
+def divider_record(periods, start=41e-9, tail=None, duty=0.47, supply_ma=5.0):
+    rises, falls = edges_from_periods(start, periods, duty)
+    end = rises[-1] + (PERIOD / 2 if tail is None else tail)
+    time = np.arange(0, end + STEP / 2, STEP)
+    out = square_wave(time, rises, falls[falls < end])
+    # ripple of one output period averages out over whole periods
+    supply = -1e-3 * (supply_ma + np.sin(2 * np.pi * (time - start) / PERIOD))
+    return time, out, supply
+
+
+def divider(periods, settle=40e-9, **options):
+    time, out, supply = divider_record(periods, **options)
+    return meas.divider_figures(time, out, supply, FIN, VDD, settle)
+
+
+def wake_record(rises, enable=60e-9, end=None, runt=None):
+    rises = np.asarray(rises, dtype=float)
+    falls = list(rises + 0.47 * PERIOD)
+    rises = list(rises)
+    if runt is not None:
+        rises.append(runt)
+        falls.append(runt + 0.1e-9)
+    end = (max(rises) + PERIOD / 2) if end is None else end
+    time = np.arange(0, end + STEP / 2, STEP)
+    out = square_wave(time, rises, [t for t in falls if t < end])
+    pd = square_wave(time, [], [enable])
+    supply = np.where(time < enable + 0.5e-9, -0.5e-6, -5e-3)
+    return time, out, pd, supply
+
+
+def wake(rises, **options):
+    return meas.wake_figures(*wake_record(rises, **options), FIN, VDD)
+
+
+def write_record(directory, bench, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<15}" for name in names)]
+    lines += [" " + "".join(f"{value: .7e}  " for value in row) for row in data]
+    (directory / f"{bench}.txt").write_text("\n".join(lines) + "\n")
+
+
+def run(bench, directory, *options, fin="2e9", vdd="1.8"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    for name, value in (("SIGNOFF_FIN", fin), ("SIGNOFF_VDD", vdd)):
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = value
+    result = subprocess.run([sys.executable, str(SCRIPT), bench, *options], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    return result
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert result.stderr.strip()
+
+
+# divider
+
+def test_clean_division():
+    figures = divider([PERIOD] * 60)
+    assert figures["ratio"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_clean_division_command_line(tmp_path):
+    time, out, supply = divider_record([PERIOD] * 60)
+    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply})
+    result = run("div", tmp_path)
+    figures = printed(result)
+    assert list(figures) == ["ratio", "duty_pct", "idd_ma"]
+    assert figures["ratio"] == pytest.approx(4.0, abs=1e-5)
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_columns_found_by_name(tmp_path):
+    time, out, supply = divider_record([PERIOD] * 60)
+    write_record(tmp_path, "div", {"time": time, "i(vdd)": supply, "v(clk)": 0 * time, "v(out)": out})
+    figures = printed(run("div", tmp_path))
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_duty_follows_the_edges():
+    figures = divider([PERIOD] * 60, duty=0.53)
+    assert figures["duty_pct"] == pytest.approx(53.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (3.9, 4.2, 4.2), (4.2, 3.9, 4.2), (3.7, 4.2, 3.7), (4.2, 3.7, 3.7),
+])
+def test_worst_period_in_either_order(first, second, worst):
+    periods = [PERIOD] * 60
+    periods[10] = first / FIN
+    periods[30] = second / FIN
+    assert divider(periods)["ratio"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_alternating_periods():
+    periods = [(3.5 if index % 2 else 4.5) / FIN for index in range(60)]
+    assert abs(divider(periods)["ratio"] - 4) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_slip():
+    periods = [PERIOD] * 60
+    periods[20] = 8 / FIN
+    assert divider(periods)["ratio"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_offset():
+    ratio = divider([1.003 * PERIOD] * 60)["ratio"]
+    assert ratio == pytest.approx(4.012, abs=1e-5)
+    assert not 3.99 <= ratio <= 4.01
+
+
+def test_only_first_periods_after_settling_count():
+    periods = [PERIOD] * 60
+    periods[52] = 8 / FIN
+    assert divider(periods)["ratio"] == pytest.approx(4.0, abs=1e-6)
+    periods[46] = 8 / FIN
+    assert divider(periods)["ratio"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_stall_after_good_edges():
+    figures = divider([PERIOD] * 20, tail=100e-9)
+    assert figures["ratio"] == pytest.approx(100e-9 * FIN, rel=1e-6)
+    # stuck high after the last rise, so 20 high phases plus the tail over 141 ns
+    assert figures["duty_pct"] == pytest.approx(100 * (20 * 0.47 * PERIOD + 100e-9) / 141e-9, abs=1e-3)
+
+
+def test_truncated_record():
+    figures = divider([PERIOD] * 30, tail=PERIOD / 2)
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_no_edges():
+    time = np.arange(0, 140e-9, STEP)
+    supply = np.full_like(time, -2e-3)
+    for level, duty in ((0.0, 0.0), (VDD, 100.0)):
+        figures = meas.divider_figures(time, np.full_like(time, level), supply, FIN, VDD, 40e-9)
+        assert figures["ratio"] == pytest.approx((time[-1] - 40e-9) * FIN)
+        assert figures["duty_pct"] == duty
+        assert figures["idd_ma"] == pytest.approx(2.0)
+
+
+def test_runt_after_lock():
+    rises, falls = edges_from_periods(41e-9, [PERIOD] * 60)
+    runt = rises[20] + 0.75 * PERIOD
+    rises = np.append(rises, runt)
+    falls = np.append(falls, runt + 0.1e-9)
+    time = np.arange(0, rises.max() + PERIOD, STEP)
+    out = square_wave(time, rises, falls)
+    figures = meas.divider_figures(time, out, -np.ones_like(time), FIN, VDD, 40e-9)
+    assert figures["ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_power_up_settling(tmp_path):
+    periods = [PERIOD] * 75
+    periods[15] = 7 / FIN
+    time, out, supply = divider_record(periods, start=41e-9)
+    write_record(tmp_path, "power_up", {"time": time, "v(out)": out, "i(vdd)": supply})
+    assert printed(run("power_up", tmp_path))["ratio"] == pytest.approx(4.0, abs=1e-5)
+    assert printed(run("power_up", tmp_path, "--settle-ns", "40"))["ratio"] == pytest.approx(7.0, abs=1e-5)
+    (tmp_path / "div.txt").write_text((tmp_path / "power_up.txt").read_text())
+    assert printed(run("div", tmp_path))["ratio"] == pytest.approx(7.0, abs=1e-5)
+
+
+# wake
+
+def lock_edges(start, count):
+    return start + PERIOD * np.arange(count + 1)
+
+
+def test_wake_clean():
+    rises = np.concatenate(([63e-9, 66.5e-9], lock_edges(72.3e-9, 40)))
+    figures = wake(rises)
+    assert figures["t_wake_ns"] == pytest.approx(12.3, abs=1e-4)
+    assert figures["ipd_ua"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_wake_command_line(tmp_path):
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
+    figures = printed(run("wake", tmp_path))
+    assert figures == pytest.approx({"t_wake_ns": 12.3, "ipd_ua": 0.5}, abs=1e-4)
+
+
+def test_ipd_window():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    supply[time < 35e-9] = -100e-6
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["ipd_ua"] == pytest.approx(0.5, abs=1e-6)
+    supply[time < 45e-9] = -100e-6
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["ipd_ua"] > 20
+
+
+def test_ipd_sign():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    assert meas.wake_figures(time, out, pd, -supply, FIN, VDD)["ipd_ua"] == pytest.approx(-0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("count, locked", [(31, False), (32, True)])
+def test_wake_needs_32_good_periods(count, locked):
+    rises = lock_edges(72.3e-9, count)
+    figures = wake(rises)
+    length = (rises[-1] + PERIOD / 2 - 60e-9) * 1e9
+    assert figures["t_wake_ns"] == pytest.approx(12.3 if locked else length, abs=1e-4)
+
+
+def test_wake_period_tolerance():
+    rises = lock_edges(72.3e-9, 40)
+    rises[:3] += np.array([0.0, 0.06, 0.0]) * PERIOD
+    assert wake(rises)["t_wake_ns"] == pytest.approx(12.3 + 2 * PERIOD * 1e9, abs=1e-4)
+    rises = lock_edges(72.3e-9, 40)
+    rises[1] += 0.04 * PERIOD
+    assert wake(rises)["t_wake_ns"] == pytest.approx(12.3, abs=1e-4)
+
+
+def test_wake_record_ends_long_after_last_edge():
+    rises = lock_edges(72.3e-9, 40)
+    figures = wake(rises, end=rises[-1] + 1.1 * PERIOD)
+    assert figures["t_wake_ns"] == pytest.approx((rises[-1] + 1.1 * PERIOD - 60e-9) * 1e9, abs=1e-4)
+    figures = wake(rises, end=rises[-1] + PERIOD)
+    assert figures["t_wake_ns"] == pytest.approx(12.3, abs=1e-4)
+
+
+def test_wake_stall_after_good_edges():
+    rises = lock_edges(72.3e-9, 40)
+    figures = wake(rises, end=200e-9)
+    assert figures["t_wake_ns"] == pytest.approx(140.0, abs=1e-4)
+
+
+def test_wake_no_edges():
+    assert wake([], end=200e-9)["t_wake_ns"] == pytest.approx(140.0, abs=1e-4)
+
+
+def test_wake_runt_after_lock():
+    rises = lock_edges(72.3e-9, 50)
+    runt = rises[5] + 0.75 * PERIOD
+    figures = wake(rises, runt=runt)
+    assert figures["t_wake_ns"] == pytest.approx((rises[6] - 60e-9) * 1e9, abs=1e-4)
+    runt = rises[30] + 0.75 * PERIOD
+    figures = wake(rises, runt=runt)
+    assert figures["t_wake_ns"] == pytest.approx((rises[-1] + PERIOD / 2 - 60e-9) * 1e9, abs=1e-4)
+
+
+def test_wake_takes_last_pd_fall():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    pd[(time > 20e-9) & (time < 30e-9)] = 0.0
+    figures = meas.wake_figures(time, out, pd, supply, FIN, VDD)
+    assert figures["t_wake_ns"] == pytest.approx(12.3, abs=1e-4)
+
+
+def test_wake_errors():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    with pytest.raises(meas.MeasurementError):
+        meas.wake_figures(time, out, np.full_like(time, VDD), supply, FIN, VDD)
+    late = time >= 45e-9
+    with pytest.raises(meas.MeasurementError):
+        meas.wake_figures(time[late], out[late], pd[late], supply[late], FIN, VDD)
+
+
+# bad input
+
+@pytest.fixture
+def good_div(tmp_path):
+    time, out, supply = divider_record([PERIOD] * 60)
+    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply})
+    return tmp_path
+
+
+def test_missing_file(tmp_path):
+    assert_failed(run("div", tmp_path))
+
+
+def test_missing_directory(good_div):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(SIGNOFF_FIN="2e9", SIGNOFF_VDD="1.8")
+    assert_failed(subprocess.run([sys.executable, str(SCRIPT), "div"], cwd=good_div,
+                                 env=environment, capture_output=True, text=True))
+
+
+def test_missing_column(tmp_path):
+    time, out, supply = divider_record([PERIOD] * 60)
+    write_record(tmp_path, "div", {"time": time, "v(out)": out})
+    assert_failed(run("div", tmp_path))
+    write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply})
+    assert_failed(run("wake", tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["letters", "short", "nan", "empty", "header only", "one row", "backwards"])
+def test_garbled_record(good_div, damage):
+    path = good_div / "div.txt"
+    lines = path.read_text().splitlines()
+    if damage == "letters":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif damage == "short":
+        lines[500] = lines[500].rsplit(maxsplit=1)[0]
+    elif damage == "nan":
+        lines[500] = lines[500].split(maxsplit=1)[0] + " nan 0"
+    elif damage == "empty":
+        lines = []
+    elif damage == "header only":
+        lines = lines[:1]
+    elif damage == "one row":
+        lines = lines[:2]
+    elif damage == "backwards":
+        lines[500], lines[501] = lines[501], lines[500]
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run("div", good_div))
+
+
+def test_unreadable_file(good_div):
+    (good_div / "div.txt").write_bytes(b"\xff\xfe\x00garbage")
+    assert_failed(run("div", good_div))
+
+
+@pytest.mark.parametrize("fin, vdd", [(None, "1.8"), ("2 GHz", "1.8"), ("0", "1.8"), ("2e9", None), ("2e9", "inf")])
+def test_bad_environment(good_div, fin, vdd):
+    assert_failed(run("div", good_div, fin=fin, vdd=vdd))
+
+
+def test_record_ends_before_settling(good_div):
+    assert_failed(run("div", good_div, "--settle-ns", "1000"))
