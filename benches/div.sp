@@ -1,0 +1,45 @@
+prescaler division, whole chain with pd low
+.param fin=2e9 vid=0.2
+.csparam fin={fin}
+.include $ROOT/cells/prescaler.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+* the bias source and the pd driver sit on their own supply, so i(vdd) is the macro alone
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias bench ibias 100u
+
+* input, two antiphase sines each through 50 ohm
+vsourcep sourcep 0 dc 0 sin(0 {vid/2} {fin})
+vsourcen sourcen 0 dc 0 sin(0 {-vid/2} {fin})
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* power-down held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 inp inn ibias pd out prescaler
+cload out 0 20f
+
+* seeded noise across the core's drain pairs
+* 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/(2 x 5 ps)) = 4.5 uA
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
+NOISE_LATCHES
+
+.control
+set num_threads=1
+option numdgt=7
+let tstop = 40e-9 + 50 * 4 / fin
+save v(out) i(vdd) v(xdut.ckp) v(xdut.ckn)
+tran 1p $&tstop 0 5p
+let clock = v(xdut.ckp) - v(xdut.ckn)
+meas tran clock_swing_vppd pp clock from=20n to=40n
+echo "clock_swing_vppd = $&clock_swing_vppd"
+set wr_singlescale
+set wr_vecnames
+wrdata div.txt v(out) i(vdd)
+.endc
+.end

@@ -1,0 +1,39 @@
+prescaler start-up, vdd ramps from 0 V in 50 ns with pd low
+.param fin=2e9 vid=0.2
+.csparam fin={fin}
+.include $ROOT/cells/prescaler.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies, the bench supply ramps with vdd
+vdd vdd 0 pwl(0 0 50n {vdd})
+vbench bench 0 pwl(0 0 50n {vdd})
+ibias bench ibias 100u
+
+* input, two antiphase sines each through 50 ohm
+vsourcep sourcep 0 dc 0 sin(0 {vid/2} {fin})
+vsourcen sourcen 0 dc 0 sin(0 {-vid/2} {fin})
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* pd held low, its driver input follows the ramp
+xpddriver bench 0 0 bench bench pd sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 inp inn ibias pd out prescaler
+cload out 0 20f
+
+* seeded noise across the core's drain pairs, sized as in the division bench
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
+NOISE_LATCHES
+
+.control
+set num_threads=1
+option numdgt=7
+let tstop = 90e-9 + 50 * 4 / fin
+save v(out) i(vdd)
+tran 1p $&tstop 0 5p uic
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.txt v(out) i(vdd)
+.endc
+.end

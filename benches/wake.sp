@@ -1,0 +1,56 @@
+prescaler wake-up, pd high for 60 ns and then low
+.param fin=2e9 vid=0.2
+.csparam fin={fin}
+.include $ROOT/cells/prescaler.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+* the bias source and the pd driver sit on their own supply, so i(vdd) is the macro alone
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias bench ibias 100u
+
+* input, two antiphase sines each through 50 ohm
+vsourcep sourcep 0 dc 0 sin(0 {vid/2} {fin})
+vsourcen sourcen 0 dc 0 sin(0 {-vid/2} {fin})
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* pd falls at 60 ns, driven through a kit inverter from 200 ps edges
+vpdin pdin 0 pwl(0 0 60n 0 60.2n {vdd})
+xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 inp inn ibias pd out prescaler
+cload out 0 20f
+
+* seeded noise across the core's drain pairs, sized as in the division bench
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
+NOISE_LATCHES
+
+.control
+set num_threads=1
+option numdgt=7
+let tstop = 110e-9 + 36 * 4 / fin
+save v(out) v(pd) i(vdd) v(xdut.nb_in) v(xdut.nb_tw) v(xdut.nb_ms)
+tran 1p $&tstop 0 5p
+
+* bias settling, last entry into 2 % of the final value after pd falls
+meas tran enable when v(pd)=0.5*vdd fall=1
+meas tran nb_in_final avg v(xdut.nb_in) from=100n to=110n
+meas tran nb_tw_final avg v(xdut.nb_tw) from=100n to=110n
+meas tran nb_ms_final avg v(xdut.nb_ms) from=100n to=110n
+let nb_in_level = 0.98 * nb_in_final
+let nb_tw_level = 0.98 * nb_tw_final
+let nb_ms_level = 0.98 * nb_ms_final
+meas tran nb_in_settled when v(xdut.nb_in)=$&nb_in_level rise=last
+meas tran nb_tw_settled when v(xdut.nb_tw)=$&nb_tw_level rise=last
+meas tran nb_ms_settled when v(xdut.nb_ms)=$&nb_ms_level rise=last
+let t_bias_ns = 1e9 * (vecmax(nb_in_settled, vecmax(nb_tw_settled, nb_ms_settled)) - enable)
+echo "t_bias_ns = $&t_bias_ns"
+
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(out) v(pd) i(vdd)
+.endc
+.end
