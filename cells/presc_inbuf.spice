@@ -1,4 +1,9 @@
 .subckt presc_inbuf vdd vss inp inn nb_in ckp ckn
+xstage vdd vss inp inn nb_in ckp ckn common common presc_inbuf_stage
+.ends presc_inbuf
+
+* the common-mode loop is open between tap and gates so the stability bench can inject there
+.subckt presc_inbuf_stage vdd vss inp inn nb_in ckp ckn tap common
 
 * local bias, 12 x the diode for 1.2 mA
 xdiode nb_in nb_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
@@ -23,12 +28,12 @@ xrloadn top ckn vss sky130_fd_pr__res_high_po_2p85 l=2.2
 
 * self-bias from the output common mode
 * 5 kohm taps load each output by under 8 %
-xrtapp ckp common vss sky130_fd_pr__res_high_po_0p69 l=9.5
-xrtapn ckn common vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrtapp ckp tap vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrtapn ckn tap vss sky130_fd_pr__res_high_po_0p69 l=9.5
 * 3 kohm with 0.3 pF is a 0.9 ns differential and 1.7 ns common-mode time constant
 xrgatep common gatep vss sky130_fd_pr__res_high_po_0p69 l=5.25
 xrgaten common gaten vss sky130_fd_pr__res_high_po_0p69 l=5.25
 
 cwire_tail tail vss 5f
 cwire_top top vss 5f
-.ends presc_inbuf
+.ends presc_inbuf_stage
