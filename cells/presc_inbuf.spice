@@ -10,9 +10,9 @@ xdiode nb_in nb_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.1
 xtail tail nb_in vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
 
 * input coupling
-* 0.3 pF against about 70 fF of gate and miller load keeps 80 % of the signal
-xcinp inp gatep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcinn inn gaten sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.2 pF against about 70 fF of gate and miller load keeps three quarters of the signal
+xcinp inp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * input pair
 * wide lvt pair runs at low overdrive for gm/id near 12
@@ -30,7 +30,7 @@ xrloadn top ckn vss sky130_fd_pr__res_high_po_2p85 l=2.2
 * 5 kohm taps load each output by under 8 %
 xrtapp ckp tap vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xrtapn ckn tap vss sky130_fd_pr__res_high_po_0p69 l=9.5
-* 3 kohm with 0.3 pF is a 0.9 ns differential and 1.7 ns common-mode time constant
+* 3 kohm with 0.2 pF is a 0.7 ns differential and 1.8 ns common-mode time constant
 xrgatep common gatep vss sky130_fd_pr__res_high_po_0p69 l=5.25
 xrgaten common gaten vss sky130_fd_pr__res_high_po_0p69 l=5.25
 
