@@ -16,14 +16,15 @@ xt3 i3 b3 source13 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=
 xt2 i2 b2 source24 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 xt4 i4 b4 source24 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 
-* drain loads, 2.0 kohm
+* drain loads, 2.0 kohm for a holding gain of 1.75 at ff_hot and a 91 ps step at ss_cold
 xrc1 vdd i1 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 xrc2 vdd i2 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 xrc3 vdd i3 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 xrc4 vdd i4 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 
 * coupling ring
-* rbl 1.3 kohm and ra 0.7 kohm give r = 0.35
+* rbl 1.3 kohm and ra 0.7 kohm give r = 0.35, the largest r for which twdiv_design.py finds
+* tsc at least twice ts at 1.0 GHz (1.02 ns against 0.50 ns at ff_hot, 1.60 against 0.44 at ff_cold)
 xrbl1 i1 b4 vss sky130_fd_pr__res_high_po_2p85 l=10.15
 xra1 b4 i2 vss sky130_fd_pr__res_high_po_2p85 l=4.886
 xrbl2 i2 b1 vss sky130_fd_pr__res_high_po_2p85 l=10.15

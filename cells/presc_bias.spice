@@ -1,0 +1,36 @@
+.subckt presc_bias vdd vss ibias pd nb_in nb_tw nb_ms pdb
+
+* pd buffer
+* the first inverter's pmos is off in power-down, so it is hvt
+xbufn1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufp1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufn2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufp2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference and sink
+* 8 / 0.5 um sits at 0.86 V and 100 uA at ss_cold and leaves the sink 0.4 V of drain
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsink pg ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+
+* pmos mirror, 1:1 to each line
+* 24 / 0.5 um needs 1.2 V of gate at ss_cold and stays saturated above a 0.97 V line
+xpdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xpin nb_in pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xptw nb_tw pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xpms nb_ms pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+
+* power-down clamps
+xshunt ibias pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffin nb_in pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xofftw nb_tw pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffms nb_ms pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+cwire_pdi pdi vss 5f
+cwire_ibias ibias vss 10f
+cwire_pg pg vss 20f
+cwire_in nb_in vss 30f
+cwire_tw nb_tw vss 30f
+cwire_ms nb_ms vss 30f
+
+.ends presc_bias

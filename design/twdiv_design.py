@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+# after W. D. Kasperkovitz, "Frequency-dividers for ultra-high frequencies", Philips Technical
+# Review 38 (1978/79), section "Divider-by-two based on the travelling-wave principle"
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+# present core sizes
+TAIL_CURRENT = 1.0e-3
+LOAD_RESISTANCE = 2.0e3
+RING_RESISTANCE = 2.0e3
+RATIO = 0.35
+CORE_WIDTH, CORE_LENGTH = 32e-6, 0.15e-6
+CLOCK_WIDTH, CLOCK_LENGTH = 12e-6, 0.15e-6
+
+# The core's own drain (capbd + cgdo) is about 14 fF of this. The rest is an estimate of
+# the divider's coupling capacitors, the ring resistors and the wiring.
+DRAIN_CAPACITANCE = 60e-15
+
+# clock and timing targets
+INPUT_AMPLITUDE = 0.2
+CLOCK_LIMIT = 0.8
+BUFFER_GAIN = {"tt": 3.0, "ff_cold": 3.0, "ff_hot": 3.0, "ss_cold": 2.5, "ss_hot": 2.5}
+# 1.3 admits r = 0.40, which stalled the transistor core at ff_hot, 1.0 GHz and 100 mVppd
+TSC_MARGIN = 2.0
+DESIGN_FREQUENCY = 1.0e9
+STEP_FREQUENCY = 2.0e9
+STEP_LIMIT = 250e-12
+SLOW_CORNERS = ("ss_cold", "ss_hot")
+# ff_hot has the shortest tsc in this model, ff_cold the shortest ts
+FAST_CORNERS = ("ff_cold", "ff_hot")
+RATIOS = (0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65)
+
+# lvt square law from design/lvt_fit.sp at each corner (w = 2 um, l = 0.15 um, vsb = 0.7 V).
+# kprime is fitted locally at the balance current density of the core pair (15 uA/um) and of
+# the clocked pair (42 uA/um). gm, gds and the gate capacitance (cgg + cgso + cgdo) are the
+# deck's op point of one core device (w = 32 um, nf = 16) at 0.5 mA.
+LVT = {
+    "tt": dict(kprime_core=229e-6, kprime_clock=221e-6, vth=0.63, gm=7.42e-3, gds=0.53e-3,
+               c_gate=37.0e-15),
+    "ff_cold": dict(kprime_core=297e-6, kprime_clock=287e-6, vth=0.60, gm=8.61e-3, gds=0.89e-3,
+                    c_gate=37.7e-15),
+    "ff_hot": dict(kprime_core=189e-6, kprime_clock=198e-6, vth=0.51, gm=6.64e-3, gds=0.70e-3,
+                   c_gate=37.2e-15),
+    "ss_cold": dict(kprime_core=263e-6, kprime_clock=232e-6, vth=0.73, gm=7.97e-3, gds=0.44e-3,
+                    c_gate=36.9e-15),
+    "ss_hot": dict(kprime_core=172e-6, kprime_clock=164e-6, vth=0.65, gm=6.31e-3, gds=0.35e-3,
+                   c_gate=36.4e-15),
+}
+
+# res_high_po sheet resistance 325 ohm/sq, +45 at high (ss) and -48 at low (ff)
+RESISTOR_FACTOR = {"tt": 1.0, "ff_cold": 0.85, "ff_hot": 0.85, "ss_cold": 1.14, "ss_hot": 1.14}
+
+# local bias diodes at ss_cold from design/bias_node.sp (nfet_01v8 w = 4 um l = 0.5 um nf = 2
+# at 100 uA). Node capacitance is diode + mirror (cgg, overlaps, diode capbd) plus 50 fF of
+# estimated wiring.
+BIAS_CURRENT = 100e-6
+BIAS_VGS = 0.990
+BIAS_GM = 0.614e-3
+BIAS_WIRING = 50e-15
+BIAS_NODES = {
+    "nb_in": 13.9e-15 + 163.2e-15,
+    "nb_tw": 13.9e-15 + 135.9e-15,
+    "nb_ms": 13.9e-15 + 135.9e-15,
+}
+
+# Drain of the wave in each step. The paper's wave moves one position to the right per
+# switching time (fig. 11a to 11e): T1, then T2, T3, T4. Pair (T1, T3) runs on I13 in steps
+# 0 and 2, pair (T2, T4) on I24 in steps 1 and 3.
+WAVE = (0, 1, 2, 3)
+
+# ring order, gates are nodes 4 to 7 (B1 to B4)
+C1, C2, C3, C4, B1, B2, B3, B4 = range(8)
+RING = (C1, B4, C2, B1, C3, B2, C4, B3)
+
+
+# dc ladder
+
+def admittance(load, ring, ratio):
+    rbl, ra = (1 - ratio) * ring, ratio * ring
+    matrix = np.zeros((8, 8))
+    for drain in (C1, C2, C3, C4):
+        matrix[drain, drain] += 1 / load
+    for position, node in enumerate(RING):
+        other = RING[(position + 1) % 8]
+        conductance = 1 / (rbl if position % 2 == 0 else ra)
+        matrix[node, node] += conductance
+        matrix[other, other] += conductance
+        matrix[node, other] -= conductance
+        matrix[other, node] -= conductance
+    return matrix
+
+
+def ladder(drain_currents, load, ring, ratio):
+    """Node voltages C1..C4, B1..B4 relative to vdd for currents drawn from the drains."""
+    injected = np.zeros(8)
+    injected[:4] = drain_currents
+    return -np.linalg.solve(admittance(load, ring, ratio), injected)
+
+
+def wave_state(step, current=TAIL_CURRENT):
+    currents = np.zeros(4)
+    currents[WAVE[step % 4]] = current
+    return currents
+
+
+def pair_inputs(voltages):
+    return voltages[B1] - voltages[B3], voltages[B2] - voltages[B4]
+
+
+def summed_phase(voltages):
+    return (voltages[C1] + voltages[C2]) - (voltages[C3] + voltages[C4])
+
+
+# devices
+
+def core_gain(corner):
+    return LVT[corner]["kprime_core"] * CORE_WIDTH / CORE_LENGTH
+
+
+def clock_gain(corner):
+    return LVT[corner]["kprime_clock"] * CLOCK_WIDTH / CLOCK_LENGTH
+
+
+def pair_split(tail, gain, difference):
+    """Drain currents of a square-law pair (plus side, minus side)."""
+    if tail <= 0:
+        return 0.0, 0.0
+    window = np.sqrt(2 * tail / gain)
+    if abs(difference) >= window:
+        unbalance = np.sign(difference) * tail
+    else:
+        unbalance = 0.5 * gain * difference * np.sqrt(4 * tail / gain - difference ** 2)
+    return 0.5 * (tail + unbalance), 0.5 * (tail - unbalance)
+
+
+def node_resistance(corner, load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
+    # differential mode of one pair, the other pair's drains sit at the midpoint
+    factor = RESISTOR_FACTOR[corner]
+    return 1 / (1 / (factor * load) + 2 / (factor * ring) + LVT[corner]["gds"])
+
+
+def holding_gain(corner, ratio, load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
+    return (1 - ratio) * LVT[corner]["gm"] * node_resistance(corner, load, ring)
+
+
+def ratio_range(corners=tuple(LVT), load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
+    # Below the lower bound the next pair is not fully switched by the ladder at the start
+    # of a step. Above the upper bound the holding pair cannot latch.
+    lowest, highest = 0.0, 1.0
+    for corner in corners:
+        factor = RESISTOR_FACTOR[corner]
+        start = ladder(wave_state(0), factor * load, factor * ring, 0.5)
+        spread = start[C3] - start[C1]
+        window = np.sqrt(2 * TAIL_CURRENT / core_gain(corner))
+        lowest = max(lowest, window / spread)
+        resistance = node_resistance(corner, load, ring)
+        highest = min(highest, 1 - 1 / (LVT[corner]["gm"] * resistance))
+    return lowest, highest
+
+
+# clock
+
+def clock_amplitude(corner, input_amplitude=INPUT_AMPLITUDE):
+    """Differential peak at T5/T6."""
+    return min(BUFFER_GAIN[corner] * input_amplitude, CLOCK_LIMIT) / 2
+
+
+def switching_time(corner, frequency, input_amplitude=INPUT_AMPLITUDE):
+    # The clocked pair steers all of I once |A sin(wt)| exceeds its window sqrt(2) Vov5, with
+    # Vov5 = sqrt(I / k5) at balance. The tails therefore move only while
+    # |wt| < asin(sqrt(2) Vov5 / A) around each zero crossing, so
+    # ts = 2 asin(sqrt(2) Vov5 / A) / w. A clock that never leaves the window steers only
+    # part of I and spends the whole half period switching.
+    window = np.sqrt(2 * TAIL_CURRENT / clock_gain(corner))
+    amplitude = clock_amplitude(corner, input_amplitude)
+    if amplitude <= window:
+        return 0.5 / frequency
+    return 2 * np.arcsin(window / amplitude) / (2 * np.pi * frequency)
+
+
+def clock_steering(corner, input_amplitude=INPUT_AMPLITUDE):
+    """Fraction of I steered at the clock peak."""
+    amplitude = clock_amplitude(corner, input_amplitude)
+    plus, minus = pair_split(TAIL_CURRENT, clock_gain(corner), amplitude)
+    return (plus - minus) / TAIL_CURRENT
+
+
+# switching model
+
+class Core:
+    def __init__(self, corner, ratio, drain_capacitance=DRAIN_CAPACITANCE,
+                 load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
+        factor = RESISTOR_FACTOR[corner]
+        self.corner = corner
+        self.ratio = ratio
+        self.load = factor * load
+        self.ring = factor * ring
+        self.gain = core_gain(corner)
+        self.matrix = admittance(self.load, self.ring, ratio)
+        self.capacitance = np.array([drain_capacitance] * 4 + [LVT[corner]["c_gate"]] * 4)
+        self.tau = self.load * drain_capacitance
+        # gds is taken to the mean drain level and scales with the device current
+        self.gds_per_amp = LVT[corner]["gds"] / (TAIL_CURRENT / 2)
+        self.mean_drain = -TAIL_CURRENT * self.load / 4
+
+    def drain_currents(self, voltages, tail13, tail24):
+        first, third = pair_split(tail13, self.gain, voltages[B1] - voltages[B3])
+        second, fourth = pair_split(tail24, self.gain, voltages[B2] - voltages[B4])
+        return np.array([first, second, third, fourth])
+
+    def derivative(self, voltages, tail13, tail24):
+        currents = self.drain_currents(voltages, tail13, tail24)
+        flow = self.matrix @ voltages
+        flow[:4] += currents + self.gds_per_amp * currents * (voltages[:4] - self.mean_drain)
+        return -flow / self.capacitance
+
+    def start(self, tail13=TAIL_CURRENT, tail24=0.0):
+        voltages = ladder(wave_state(0), self.load, self.ring, self.ratio)
+        settled = solve_ivp(lambda t, v: self.derivative(v, tail13, tail24),
+                            (0, 20 * self.tau), voltages, method="LSODA", rtol=1e-6, atol=1e-7)
+        return settled.y[:, -1]
+
+    def run(self, tails, duration, points=400):
+        """Integrate from the settled step 0 with tails(t) -> (I13, I24)."""
+        times = np.linspace(0, duration, points)
+        solution = solve_ivp(lambda t, v: self.derivative(v, *tails(t)), (0, duration),
+                             self.start(*tails(0.0)), method="LSODA", t_eval=times, rtol=1e-6,
+                             atol=1e-7, max_step=duration / 200)
+        return solution.t, solution.y
+
+    def stepped(self, voltages, tail24=TAIL_CURRENT):
+        """True when T2 holds the tail and T3 is prepared, as in step 1."""
+        target = ladder(wave_state(1), self.load, self.ring, self.ratio)
+        currents = self.drain_currents(voltages, 0.0, tail24)
+        holding = currents[WAVE[1]] > 0.9 * tail24
+        prepared = np.sign(pair_inputs(voltages)[0]) == np.sign(pair_inputs(target)[0])
+        return bool(holding and prepared)
+
+
+def ramp_tails(switching):
+    def tails(t):
+        fraction = min(max(t / switching, 0.0), 1.0)
+        return TAIL_CURRENT * (1 - fraction), TAIL_CURRENT * fraction
+    return tails
+
+
+def sine_tails(corner, frequency, input_amplitude=INPUT_AMPLITUDE):
+    # clock difference A cos(wt), held at its opposite peak after half a period
+    gain = clock_gain(corner)
+    amplitude = clock_amplitude(corner, input_amplitude)
+
+    def tails(t):
+        phase = 2 * np.pi * frequency * min(t, 0.5 / frequency)
+        return pair_split(TAIL_CURRENT, gain, amplitude * np.cos(phase))
+    return tails
+
+
+def ramp_step(core, switching):
+    duration = switching + 20 * core.tau
+    times, voltages = core.run(ramp_tails(switching), duration)
+    return times, voltages, core.stepped(voltages[:, -1])
+
+
+def critical_time(core, shortest=10e-12, longest=5e-9, points=25, iterations=8):
+    """Longest linear ramp below which the wave always steps."""
+    # Slow ramps leave both pairs conducting long enough for the ring to oscillate, and the
+    # outcome then depends on the phase. Pass and fail alternate above tsc, so the first
+    # failure on a coarse grid is bisected rather than the whole range.
+    grid = np.geomspace(shortest, longest, points)
+    low = 0.0
+    for high in grid:
+        if not ramp_step(core, high)[2]:
+            break
+        low = high
+    else:
+        return longest
+    if low == 0.0:
+        return 0.0
+    for _ in range(iterations):
+        middle = np.sqrt(low * high)
+        if ramp_step(core, middle)[2]:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def step_delay(core, frequency=STEP_FREQUENCY, input_amplitude=INPUT_AMPLITUDE):
+    """Clock zero crossing to 90 % of the swing of C2, sine clock through the clocked pair."""
+    tails = sine_tails(core.corner, frequency, input_amplitude)
+    times, voltages = core.run(tails, 0.5 / frequency + 20 * core.tau)
+    if not core.stepped(voltages[:, -1], tails(times[-1])[1]):
+        return np.inf
+    drain = voltages[C2]
+    level = drain[0] + 0.9 * (drain[-1] - drain[0])
+    index = np.nonzero(drain <= level)[0][0]
+    before, after = drain[index - 1], drain[index]
+    fraction = (before - level) / (before - after)
+    reached = times[index - 1] + fraction * (times[index] - times[index - 1])
+    return reached - 0.25 / frequency
+
+
+# design choice
+
+def divides(ratio, capacitance):
+    """The sine-clocked step completes at every corner at both design frequencies."""
+    for corner in LVT:
+        for frequency in (DESIGN_FREQUENCY, STEP_FREQUENCY):
+            if not np.isfinite(step_delay(Core(corner, ratio, capacitance), frequency)):
+                return False
+    return True
+
+
+def choose(ratios=RATIOS, capacitance=DRAIN_CAPACITANCE):
+    """Largest r that divides everywhere, has the tsc margin at the fast corners and steps in
+    time at the slow ones, with no capacitance added to the drains."""
+    # The static lower bound of ratio_range assumes that the ladder alone must switch the next
+    # pair. The ring's own gain completes the switch, so that bound is printed and not applied.
+    highest = ratio_range()[1]
+    for ratio in sorted(ratios, reverse=True):
+        if ratio >= highest:
+            continue
+        margin = min(critical_time(Core(corner, ratio, capacitance))
+                     / switching_time(corner, DESIGN_FREQUENCY) for corner in FAST_CORNERS)
+        if margin < TSC_MARGIN:
+            continue
+        delay = max(step_delay(Core(corner, ratio, capacitance)) for corner in SLOW_CORNERS)
+        if delay < STEP_LIMIT and divides(ratio, capacitance):
+            return ratio, capacitance
+    return None
+
+
+def triode_margin(corner, ratio, load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
+    """vth - vgd of the conducting device, negative when it is in triode."""
+    factor = RESISTOR_FACTOR[corner]
+    voltages = ladder(wave_state(0), factor * load, factor * ring, ratio)
+    return LVT[corner]["vth"] - (voltages[B1] - voltages[C1])
+
+
+# bias settling
+
+def bias_settling():
+    rows = {}
+    for node, capacitance in BIAS_NODES.items():
+        total = capacitance + BIAS_WIRING
+        charge = total * BIAS_VGS / BIAS_CURRENT
+        settle = 4.6 * total / BIAS_GM
+        rows[node] = (total, charge, settle, charge + settle)
+    return rows
+
+
+def main():
+    choice = choose()
+    ratio, capacitance = choice or (RATIO, DRAIN_CAPACITANCE)
+    lowest, highest = ratio_range()
+    ps, ns, ff = 1e12, 1e9, 1e15
+
+    print(f"criteria_met = {'yes' if choice else 'no, present sizes shown'}")
+    print(f"r = {ratio:.2f}")
+    print(f"rc = {LOAD_RESISTANCE:.0f} ohm")
+    print(f"rbl = {(1 - ratio) * RING_RESISTANCE:.0f} ohm")
+    print(f"ra = {ratio * RING_RESISTANCE:.0f} ohm")
+    print(f"tail = {TAIL_CURRENT * 1e3:.2f} mA")
+    print(f"drain_capacitance = {capacitance * ff:.0f} fF")
+    print(f"tau = {LOAD_RESISTANCE * capacitance * ps:.0f} ps")
+    for corner in ("tt",) + FAST_CORNERS:
+        core = Core(corner, ratio, capacitance)
+        print(f"tsc_{corner} = {critical_time(core) * ps:.0f} ps")
+        print(f"ts_1g0_{corner} = {switching_time(corner, DESIGN_FREQUENCY) * ps:.0f} ps")
+        print(f"clock_steering_{corner} = {clock_steering(corner):.2f}")
+    for corner in SLOW_CORNERS:
+        delay = step_delay(Core(corner, ratio, capacitance))
+        print(f"step_delay_2g0_{corner} = {delay * ps:.0f} ps")
+
+    gains = {corner: holding_gain(corner, ratio) for corner in LVT}
+    worst = min(gains, key=gains.get)
+    print(f"holding_gain_tt = {gains['tt']:.2f}")
+    print(f"holding_gain_worst = {gains[worst]:.2f} ({worst})")
+    print(f"holding_gain_r0.75_worst = {holding_gain(worst, 0.75):.2f} ({worst})")
+    print(f"r_range = {lowest:.2f} to {highest:.2f}")
+    margins = {corner: triode_margin(corner, ratio) for corner in LVT}
+    worst = min(margins, key=margins.get)
+    print(f"triode_margin_worst = {margins[worst]:.2f} V ({worst})")
+
+    for node, (total, charge, settle, overall) in bias_settling().items():
+        print(f"settle_{node} = {overall * ns:.2f} ns (c {total * ff:.0f} fF, "
+              f"cv/i {charge * ns:.2f} ns, 4.6 c/gm {settle * ns:.2f} ns)")
+
+
+if __name__ == "__main__":
+    main()
