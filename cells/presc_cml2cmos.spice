@@ -1,4 +1,4 @@
-.subckt presc_cml2cmos_stage vdd vss vsup pd cml in out feedback other drive
+.subckt presc_cml2cmos_stage vdd vss vsup pd cml in out feedback cross other drive
 
 * coupling
 * 200 fF against about 40 fF of gate passes 80 % of the cml swing
@@ -7,10 +7,10 @@ xcouple in cml sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * self-bias
 * two 11.8 kohm resistors (13.7 kohm at ss_hot) in parallel with 0.27 pF give 1.9 ns at ss_hot
 xrfeedback feedback in vss sky130_fd_pr__res_high_po_0p69 l=24
-* the cross resistor from the other output holds the input at the mean of the two outputs
-* between edges. With the feedback resistor alone the input drifts to its own output and the
-* inverter falls back to its threshold within the half period at fin = 1 GHz.
-xrcross other in vss sky130_fd_pr__res_high_po_0p69 l=24
+* the output also feeds the other input through an equal resistor, so each input rests at the mean
+* of the two outputs between edges. With the feedback resistor alone the input drifts toward its
+* own output and the inverter falls back to its threshold within the half period at fin = 1 GHz.
+xrcross feedback cross vss sky130_fd_pr__res_high_po_0p69 l=24
 
 * inverter
 * 8 / 16 um draws about 0.15 mA at threshold at tt, with 20-80 % edges of 0.16 ns (0.31 ns at ss_cold)
@@ -18,7 +18,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.1
 xp out in vsup vsup sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 
 * weak latch
-* a tenth of the inverter, so it holds the level between edges and a 0.4 vppd input still flips it
+* a tenth of the inverter, so it squares and aligns the two edges and a 0.4 vppd input still flips it
 xlatchn out other vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatchp out other vsup vsup sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -26,7 +26,7 @@ xlatchp out other vsup vsup sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0
 xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gated output inverter
-* 3 / 8 um puts the crossing where the duty is 48 to 52 % over the corners
+* 3 / 8 um puts the duty at 48 to 52 % over the corners from fin = 1 to 2 GHz
 * the hvt fingers stay at 2 um because pfet_01v8_hvt with 3 um fingers has no valid model at ff_hot
 xgatep mid pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
 xdrivep drive out mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
@@ -55,9 +55,9 @@ cwire_vsup vsup vss 10f
 
 xheader vdd vss pd vsup presc_cml2cmos_header
 
-* the stage output and its feedback port are tied here and opened by benches/stability.sp
-xa vdd vss vsup pd inp ina outa outa outb out presc_cml2cmos_stage
-xb vdd vss vsup pd inn inb outb outb outa dummy presc_cml2cmos_stage
+* each output is tied to its feedback port here, which benches/stability.sp opens
+xa vdd vss vsup pd inp ina outa outa inb outb out presc_cml2cmos_stage
+xb vdd vss vsup pd inn inb outb outb ina outa dummy presc_cml2cmos_stage
 
 cwire_dummy dummy vss 10f
 

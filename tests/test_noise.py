@@ -37,3 +37,10 @@ def test_core_pair_matches_bench():
     resistance, transconductance = noise.PAIRS["core drain pair"]
     sigma = noise.trrandom_sigma(noise.pair_density(resistance, transconductance), 5e-12)
     assert math.isclose(sigma, 4.5e-6, rel_tol=0.05)
+
+
+def test_latch_pair_matches_bench():
+    # the benches put 2.8 uA across each latch output pair
+    resistance, transconductance = noise.PAIRS["latch output pair"]
+    sigma = noise.trrandom_sigma(noise.pair_density(resistance, transconductance), 5e-12)
+    assert math.isclose(sigma, 2.8e-6, rel_tol=0.05)
