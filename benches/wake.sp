@@ -1,6 +1,7 @@
 prescaler wake-up, pd high for 60 ns and then low
 .param fin=2e9 vid=0.2
 .csparam fin={fin}
+.csparam supply={vdd}
 .include $ROOT/cells/prescaler.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -38,7 +39,8 @@ save v(out) v(pd) i(vdd) v(xdut.nb_in) v(xdut.nb_tw) v(xdut.nb_ms)
 tran 1p $&tstop 0 5p
 
 * bias settling, last entry into 2 % of the final value after pd falls
-meas tran enable when v(pd)=0.5*vdd fall=1
+let half = 0.5 * supply
+meas tran enable when v(pd)=$&half fall=1
 meas tran nb_in_final avg v(xdut.nb_in) from=100n to=110n
 meas tran nb_tw_final avg v(xdut.nb_tw) from=100n to=110n
 meas tran nb_ms_final avg v(xdut.nb_ms) from=100n to=110n
@@ -48,7 +50,14 @@ let nb_ms_level = 0.98 * nb_ms_final
 meas tran nb_in_settled when v(xdut.nb_in)=$&nb_in_level rise=last
 meas tran nb_tw_settled when v(xdut.nb_tw)=$&nb_tw_level rise=last
 meas tran nb_ms_settled when v(xdut.nb_ms)=$&nb_ms_level rise=last
-let t_bias_ns = 1e9 * (vecmax(nb_in_settled, vecmax(nb_tw_settled, nb_ms_settled)) - enable)
+let settled = nb_in_settled
+if nb_tw_settled > settled
+  let settled = nb_tw_settled
+end
+if nb_ms_settled > settled
+  let settled = nb_ms_settled
+end
+let t_bias_ns = 1e9 * (settled - enable)
 echo "t_bias_ns = $&t_bias_ns"
 
 set wr_singlescale

@@ -12,6 +12,7 @@ WAKE_GOOD_PERIODS = 32
 WAKE_TOLERANCE = 0.05
 WAKE_TAIL = 1.05
 IPD_WINDOW = 20e-9
+PD_HIGH = 0.9
 RATIO = 4
 
 
@@ -141,9 +142,15 @@ def wake_figures(time, out, pd, supply, fin, vdd):
     if not len(pd_falls):
         raise MeasurementError("pd never falls through vdd/2")
     enable = pd_falls[-1]
-    if enable - IPD_WINDOW < time[0]:
+
+    # the window closes where the pd edge leaves its high level, because the bias turns on
+    # during the edge and its first milliamperes would otherwise count as leakage
+    starts = crossings(time, pd, PD_HIGH * vdd, rising=False)
+    starts = starts[starts <= enable]
+    closing = starts[-1] if len(starts) else enable
+    if closing - IPD_WINDOW < time[0]:
         raise MeasurementError("record starts less than 20 ns before pd falls")
-    current = -mean_between(time, supply, enable - IPD_WINDOW, enable)
+    current = -mean_between(time, supply, closing - IPD_WINDOW, closing)
 
     nominal = RATIO / fin
     rises = crossings(time, out, level, rising=True)

@@ -249,6 +249,16 @@ def test_ipd_window():
     assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["ipd_ua"] > 20
 
 
+def test_ipd_ends_where_the_pd_edge_starts():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    # a slow pd edge from 59.6 to 60.4 ns with the bias drawing 5 mA from its start
+    pd = np.interp(time, [0, 59.6e-9, 60.4e-9, time[-1]], [VDD, VDD, 0, 0])
+    supply = np.where(time < 59.7e-9, -0.5e-6, -5e-3)
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["ipd_ua"] == pytest.approx(0.5, abs=1e-3)
+    supply = np.where(time < 59.5e-9, -0.5e-6, -5e-3)
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["ipd_ua"] > 20
+
+
 def test_ipd_sign():
     time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
     assert meas.wake_figures(time, out, pd, -supply, FIN, VDD)["ipd_ua"] == pytest.approx(-0.5, abs=1e-6)
