@@ -12,7 +12,7 @@ all: test
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
 
 sim: $(PYTHON)
 	signoff sim signoff/prescaler.toml div --corner tt --samples 0
