@@ -61,13 +61,39 @@ The division bench also prints the differential clock at the core (0.50 Vppd at 
 ss_cold with a 200 mVppd input at 1.0 GHz), and the wake bench prints the time for the last bias line
 to settle within 2 % (5.1 to 5.8 ns).
 
+## Design notes
+
+The core's coupling ratio is r = 0.35 (Rbl = 1.3 kohm, Ra = 0.7 kohm, Rc = 2.0 kohm, 1.0 mA tail).
+The paper's bipolar value of 0.75 does not hold the state with MOS pairs, because the holding pair's
+gain (1 - r) gm Rc falls below one. `design/twdiv_design.py` models the ladder and the switching of
+the paper's fig. 10 and 11 and picks the largest r whose critical switching time is at least twice
+the clock's switching time at 1.0 GHz at both fast corners. ff_hot, not ff_cold, is the core's worst
+corner. The wave's mean sits about 0.5 V under vdd, deeper than the 0.2 V of the first plan, and the
+conducting device reaches the edge of triode at ss_hot.
+
+Each latch of the master-slave divider is clocked by two half pairs on (i1, i3) and (i2, i4). One of
+them is balanced in every step, so a latch never sees more than 75 % of its clocked current on one
+side. A standing keeper current of a quarter of the clocked current in each cross pair holds the
+latch through this.
+
+The converter's inverters are each biased by two equal resistors, one from their own output and one
+from the other stage's output, so their self-bias loops split into a common-mode and a differential
+loop. The stability bench reports both, and the input buffer's common-mode loop. A loop whose gain
+stays below one over frequency cannot ring and is reported as 180 degrees. That holds for the
+converter's differential loop and for the buffer's common-mode loop, whose output level is fixed by
+its tail current.
+
+Design failures met on the way are in `doc/failures.md`, and the review of the plan with the test
+that covers each finding is in `doc/design_review.rst`.
+
 ## Commands
 
     make sim     # the chain at tt: division, duty cycle and supply current at 1.0 to 2.5 GHz
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` runs `make test` on a fresh clone. It takes about 10 minutes on 8 cores. `make design`
-prints the core's analysis.
+`.ci/run` runs `make test` on a fresh clone. It took 5 minutes on 8 cores, of which the sign-off
+run took 4 minutes for the benches and 39 s for the planted fault. `make design` prints the core's
+analysis.
 
 ## Tools
 
