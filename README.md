@@ -65,7 +65,7 @@ to settle within 2 % (5.1 to 5.8 ns).
 
 The core's coupling ratio is r = 0.35 (Rbl = 1.3 kohm, Ra = 0.7 kohm, Rc = 2.0 kohm, 1.0 mA tail).
 The paper's bipolar value of 0.75 does not hold the state with MOS pairs, because the holding pair's
-gain (1 - r) gm Rc falls below one. `design/twdiv_design.py` models the ladder and the switching of
+gain (1 - r) gm Rc falls below one. The core's analysis in design/ models the ladder and the switching of
 the paper's fig. 10 and 11 and picks the largest r whose critical switching time is at least twice
 the clock's switching time at 1.0 GHz at both fast corners. ff_hot, not ff_cold, is the core's worst
 corner. The wave's mean sits about 0.5 V under vdd, deeper than the 0.2 V of the first plan, and the
@@ -83,8 +83,8 @@ stays below one over frequency cannot ring and is reported as 180 degrees. That 
 converter's differential loop and for the buffer's common-mode loop, whose output level is fixed by
 its tail current.
 
-Design failures met on the way are in `doc/failures.md`, and the review of the plan with the test
-that covers each finding is in `doc/design_review.rst`.
+The design failures met on the way, each with its cause and fix, and the review of the plan with the
+test that covers each finding are kept in doc/.
 
 ## Commands
 
