@@ -68,6 +68,7 @@ iinbufi 0 commoni dc 0 ac 1
 
 .control
 set num_threads=1
+save v(outcmv1) v(fbcmv1) i(vcmi1) v(outdmv1) v(fbdmv1) i(vdmi1) v(tapv) v(commonv) i(vinbufi)
 ac dec 40 1e3 1e11
 
 * middlebrook loop gains
