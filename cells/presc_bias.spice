@@ -1,6 +1,7 @@
 .subckt presc_bias vdd vss ibias pd nb_in nb_tw nb_ms pdb
 
 * pd buffer
+* minimum inverters, each drives only a few gates
 * the first inverter's pmos is off in power-down, so it is hvt
 xbufn1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbufp1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,6 +21,8 @@ xptw nb_tw pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd
 xpms nb_ms pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 
 * power-down clamps
+* 2 um shunt takes the 100 uA bench current at 40 mV (tt)
+* 1 um pulls suffice because nothing feeds the lines once pg is at vdd
 xshunt ibias pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpgoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffin nb_in pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

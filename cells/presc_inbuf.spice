@@ -15,14 +15,14 @@ xcinp inp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * input pair
-* wide lvt pair runs at low overdrive for gm/id near 12
+* wide lvt pair runs at low overdrive for a high gm/id
 xinp ckn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 xinn ckp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 
 * loads
 * 257 ohm shared drop sets the output common mode about 0.5 V under vdd
 xrshared vdd top vss sky130_fd_pr__res_high_po_2p85 l=1.0
-* 394 ohm per side gives a gain near 3.6 at 2 GHz and 0.95 vppd limiting swing
+* 394 ohm per side gives 0.61 vppd of clock from 200 mvppd at tt and 2 GHz (div bench), 0.95 vppd limiting
 xrloadp top ckp vss sky130_fd_pr__res_high_po_2p85 l=2.2
 xrloadn top ckn vss sky130_fd_pr__res_high_po_2p85 l=2.2
 

@@ -5,18 +5,18 @@ xdiode nb_tw nb_tw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.1
 xtail tail nb_tw vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
 
 * clocked pair
-* 12 um switches fully with the 0.38 vppd clock of a 100 mvppd input
+* 12 um steers 98 % of the tail with the 0.6 vppd clock of a 200 mvppd input at tt (twdiv_design.py)
 xt5 source13 ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
 xt6 source24 ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
 
 * interwoven pairs
-* 32 um holds the overdrive near 0.1 V, so the holding gain stays above 1 at ff_hot
+* 32 um gives the transconductance for a holding gain of 1.75 at ff_hot (twdiv_design.py)
 xt1 i1 b1 source13 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 xt3 i3 b3 source13 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 xt2 i2 b2 source24 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 xt4 i4 b4 source24 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 
-* drain loads, 2.0 kohm for a holding gain of 1.75 at ff_hot and a 91 ps step at ss_cold
+* drain loads, 2.0 kohm for the holding gain and a 91 ps step at ss_cold (twdiv_design.py)
 xrc1 vdd i1 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 xrc2 vdd i2 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 xrc3 vdd i3 vss sky130_fd_pr__res_high_po_2p85 l=16.29

@@ -33,7 +33,7 @@ between the blocks.
 
 ## Results
 
-Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c) on the schematic netlists with junction
+Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh clone, on the schematic netlists with junction
 areas and wire estimates. The worst value over the corners of each row is given. Ratios differ from 4
 by the period jitter that the seeded noise sources of the benches cause, up to 7 ps at 1.0 GHz and
 4 ps at 2.0 GHz.

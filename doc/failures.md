@@ -104,3 +104,12 @@ has its own sources, bias block and core load, and the gain stays near -22 dB.
 
 **ipd counted the wake-up.** Closing the ipd window at the 50 % point of the pd edge counted the first
 tenth of a nanosecond of bias turn-on, 1.2 uA at tt. The window now closes where pd leaves 90 % of vdd.
+
+**Wake bench measures.** The first wake bench compared pd with `0.5*vdd`, which is a parameter and
+not a vector in the control block, so the enable measure found nothing. The supply is now passed with
+`.csparam`. Its bias settling time took `vecmax` of three scalars and printed 70.8 ns in place of
+5.4 ns at tt, so the latest of the three is now picked with plain comparisons.
+
+**Stability bench missed its subcircuits.** The sign-off tool includes a cell file only for the cells a
+deck names, and the stability deck names only the inner stage subcircuits, so ngspice stopped on an
+unknown subcircuit. The deck now includes the converter and buffer files itself.
