@@ -10,9 +10,9 @@ vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 ibias bench ibias 100u
 
-* input, two antiphase sines each through 50 ohm
-vsourcep sourcep 0 dc 0 sin(0 {vid/2} {fin})
-vsourcen sourcen 0 dc 0 sin(0 {-vid/2} {fin})
+* input, two antiphase sines each through 50 ohm, vid/4 each so the pins see vid peak-to-peak
+vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
+vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
@@ -35,13 +35,13 @@ inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.8u 0)
 set num_threads=1
 option numdgt=7
 let tstop = 40e-9 + 50 * 4 / fin
-save v(out) i(vdd) v(xdut.ckp) v(xdut.ckn)
+save v(out) i(vdd) v(inp) v(inn) v(xdut.ckp) v(xdut.ckn)
 tran 1p $&tstop 0 5p
 let clock = v(xdut.ckp) - v(xdut.ckn)
 meas tran clock_swing_vppd pp clock from=20n to=40n
 echo "clock_swing_vppd = $&clock_swing_vppd"
 set wr_singlescale
 set wr_vecnames
-wrdata div.txt v(out) i(vdd)
+wrdata div.txt v(out) i(vdd) v(inp) v(inn)
 .endc
 .end

@@ -11,9 +11,9 @@ vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 ibias bench ibias 100u
 
-* input, two antiphase sines each through 50 ohm
-vsourcep sourcep 0 dc 0 sin(0 {vid/2} {fin})
-vsourcen sourcen 0 dc 0 sin(0 {-vid/2} {fin})
+* input, two antiphase sines each through 50 ohm, vid/4 each so the pins see vid peak-to-peak
+vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
+vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 

@@ -129,11 +129,21 @@ def divider_figures(time, out, supply, fin, vdd, settle):
         current = -mean_between(time, supply, settle, end)
 
     ratios = periods * fin
+    deviations = periods - RATIO / fin
     return {
         "ratio": ratios[np.argmax(np.abs(ratios - RATIO))],
         "duty_pct": 100 * duty,
         "idd_ma": 1e3 * current,
+        "jitter_ps": 1e12 * np.sqrt(np.mean(deviations ** 2)),
     }
+
+
+def input_swing(time, inp, inn, settle):
+    after = time >= settle
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError("no input samples after the settling time")
+    difference = inp[after] - inn[after]
+    return {"input_vppd": difference.max() - difference.min()}
 
 
 def wake_figures(time, out, pd, supply, fin, vdd):
@@ -185,8 +195,14 @@ def measure(bench, settle_ns=None):
     settle = SETTLE_NS[bench] if settle_ns is None else settle_ns
     if not math.isfinite(settle) or settle < 0:
         raise MeasurementError(f"settling time must be zero or more: {settle}")
-    record = read_record(path, ["time", "v(out)", "i(vdd)"])
-    return divider_figures(record["time"], record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9)
+    names = ["time", "v(out)", "i(vdd)"]
+    if bench == "div":
+        names += ["v(inp)", "v(inn)"]
+    record = read_record(path, names)
+    figures = divider_figures(record["time"], record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9)
+    if bench == "div":
+        figures.update(input_swing(record["time"], record["v(inp)"], record["v(inn)"], settle * 1e-9))
+    return figures
 
 
 def main(argv=None):

@@ -56,6 +56,21 @@ def divider(periods, settle=40e-9, **options):
     return meas.divider_figures(time, out, supply, FIN, VDD, settle)
 
 
+def input_pins(time, vppd=0.2, common=1.3, burst=None):
+    # antiphase sines at the pins, and an optional larger swing before the settling time
+    amplitude = np.full_like(time, vppd / 4)
+    if burst is not None:
+        amplitude[time < burst[0]] = burst[1] / 4
+    wave = amplitude * np.sin(2 * np.pi * FIN * time)
+    return common + wave, common - wave
+
+
+def div_columns(periods, vppd=0.2, **options):
+    time, out, supply = divider_record(periods, **options)
+    inp, inn = input_pins(time, vppd)
+    return {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn}
+
+
 def wake_record(rises, enable=60e-9, end=None, runt=None):
     rises = np.asarray(rises, dtype=float)
     falls = list(rises + 0.47 * PERIOD)
@@ -119,19 +134,22 @@ def test_clean_division():
 
 
 def test_clean_division_command_line(tmp_path):
-    time, out, supply = divider_record([PERIOD] * 60)
-    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply})
+    write_record(tmp_path, "div", div_columns([PERIOD] * 60))
     result = run("div", tmp_path)
     figures = printed(result)
-    assert list(figures) == ["ratio", "duty_pct", "idd_ma"]
+    assert list(figures) == ["ratio", "duty_pct", "idd_ma", "jitter_ps", "input_vppd"]
     assert figures["ratio"] == pytest.approx(4.0, abs=1e-5)
     assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["jitter_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["input_vppd"] == pytest.approx(0.2, rel=1e-3)
 
 
 def test_columns_found_by_name(tmp_path):
-    time, out, supply = divider_record([PERIOD] * 60)
-    write_record(tmp_path, "div", {"time": time, "i(vdd)": supply, "v(clk)": 0 * time, "v(out)": out})
+    columns = div_columns([PERIOD] * 60)
+    write_record(tmp_path, "div", {"v(inn)": columns["v(inn)"], "time": columns["time"],
+                                   "i(vdd)": columns["i(vdd)"], "v(clk)": 0 * columns["time"],
+                                   "v(out)": columns["v(out)"], "v(inp)": columns["v(inp)"]})
     figures = printed(run("div", tmp_path))
     assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
@@ -167,6 +185,50 @@ def test_offset():
     ratio = divider([1.003 * PERIOD] * 60)["ratio"]
     assert ratio == pytest.approx(4.012, abs=1e-5)
     assert not 3.99 <= ratio <= 4.01
+
+
+def test_jitter_of_alternating_periods():
+    periods = [PERIOD + (3e-12 if index % 2 else -3e-12) for index in range(60)]
+    assert divider(periods)["jitter_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_jitter_counts_the_offset_from_four_input_periods():
+    # every period is long by 0.3 %, so the rms deviation is 6 ps although the periods are equal
+    assert divider([1.003 * PERIOD] * 60)["jitter_ps"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_jitter_of_one_slip():
+    periods = [PERIOD] * 60
+    periods[20] = PERIOD + 48e-12
+    assert divider(periods)["jitter_ps"] == pytest.approx(48 / np.sqrt(48), abs=0.01)
+
+
+def test_input_swing_is_the_differential_peak_to_peak():
+    time = np.arange(0, 60e-9, 1e-12)
+    inp, inn = input_pins(time, vppd=0.2)
+    assert meas.input_swing(time, inp, inn, 40e-9)["input_vppd"] == pytest.approx(0.2, rel=2e-3)
+    # one pin alone carries half of it
+    flat = np.full_like(time, 1.3)
+    assert meas.input_swing(time, inp, flat, 40e-9)["input_vppd"] == pytest.approx(0.1, rel=2e-3)
+
+
+def test_input_swing_after_settling_only():
+    time = np.arange(0, 60e-9, 1e-12)
+    inp, inn = input_pins(time, vppd=0.2, burst=(30e-9, 0.8))
+    assert meas.input_swing(time, inp, inn, 40e-9)["input_vppd"] == pytest.approx(0.2, rel=2e-3)
+    assert meas.input_swing(time, inp, inn, 20e-9)["input_vppd"] == pytest.approx(0.8, rel=2e-3)
+
+
+def test_input_swing_needs_samples_after_settling():
+    time = np.arange(0, 30e-9, 1e-12)
+    inp, inn = input_pins(time)
+    with pytest.raises(meas.MeasurementError):
+        meas.input_swing(time, inp, inn, 40e-9)
+
+
+def test_input_swing_command_line(tmp_path):
+    write_record(tmp_path, "div", div_columns([PERIOD] * 60, vppd=0.1))
+    assert printed(run("div", tmp_path))["input_vppd"] == pytest.approx(0.1, rel=2e-3)
 
 
 def test_only_first_periods_after_settling_count():
@@ -217,7 +279,9 @@ def test_power_up_settling(tmp_path):
     write_record(tmp_path, "power_up", {"time": time, "v(out)": out, "i(vdd)": supply})
     assert printed(run("power_up", tmp_path))["ratio"] == pytest.approx(4.0, abs=1e-5)
     assert printed(run("power_up", tmp_path, "--settle-ns", "40"))["ratio"] == pytest.approx(7.0, abs=1e-5)
-    (tmp_path / "div.txt").write_text((tmp_path / "power_up.txt").read_text())
+    assert "input_vppd" not in printed(run("power_up", tmp_path))
+    inp, inn = input_pins(time)
+    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn})
     assert printed(run("div", tmp_path))["ratio"] == pytest.approx(7.0, abs=1e-5)
 
 
@@ -329,8 +393,7 @@ def test_wake_errors():
 
 @pytest.fixture
 def good_div(tmp_path):
-    time, out, supply = divider_record([PERIOD] * 60)
-    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply})
+    write_record(tmp_path, "div", div_columns([PERIOD] * 60))
     return tmp_path
 
 
@@ -349,6 +412,8 @@ def test_missing_column(tmp_path):
     time, out, supply = divider_record([PERIOD] * 60)
     write_record(tmp_path, "div", {"time": time, "v(out)": out})
     assert_failed(run("div", tmp_path))
+    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": out})
+    assert_failed(run("div", tmp_path))
     write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply})
     assert_failed(run("wake", tmp_path))
 
@@ -362,7 +427,9 @@ def test_garbled_record(good_div, damage):
     elif damage == "short":
         lines[500] = lines[500].rsplit(maxsplit=1)[0]
     elif damage == "nan":
-        lines[500] = lines[500].split(maxsplit=1)[0] + " nan 0"
+        fields = lines[500].split()
+        fields[1] = "nan"
+        lines[500] = " ".join(fields)
     elif damage == "empty":
         lines = []
     elif damage == "header only":
