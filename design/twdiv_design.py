@@ -2,8 +2,15 @@
 # after W. D. Kasperkovitz, "Frequency-dividers for ultra-high frequencies", Philips Technical
 # Review 38 (1978/79), section "Divider-by-two based on the travelling-wave principle"
 
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
 import numpy as np
 from scipy.integrate import solve_ivp
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # present core sizes
 TAIL_CURRENT = 1.0e-3
@@ -338,6 +345,105 @@ def triode_margin(corner, ratio, load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
     return LVT[corner]["vth"] - (voltages[B1] - voltages[C1])
 
 
+# stack at the slow corner
+
+# ss_cold of the sign-off corners, with the inputs at rest so the clock sits at its crossing
+STACK_CORNER = dict(name="ss_cold", process="ss", vdd=1.62, temp=-20, rescap="high")
+HEADROOM = 0.05
+STACK_CELLS = ("presc_bias", "presc_inbuf", "presc_twdiv", "presc_msdiv")
+# drain, source and model of each device in the clock's current path
+STACK_DEVICES = {
+    "tail": ("xtwdiv.xtail", "sky130_fd_pr__nfet_01v8", "xtwdiv.tail", "0"),
+    "t5": ("xtwdiv.xt5", "sky130_fd_pr__nfet_01v8_lvt", "xtwdiv.source13", "xtwdiv.tail"),
+}
+
+
+def stack_deck(corner=STACK_CORNER, pdk_root=None, root=ROOT):
+    models = Path(pdk_root or os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    process, rescap = corner["process"], corner["rescap"]
+    lines = [f"* core stack at {corner['name']}",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in (f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
+                 f"continuous/parameters_cap_{rescap}.spice", "continuous/models_global.spice",
+                 "continuous/models_fet.spice", "continuous/models_resistors.spice",
+                 "continuous/models_capacitors.spice", f"corners/{process}.spice",
+                 f"rescap/res_{rescap}__cap_{rescap}.spice"):
+        lines.append(f".include {models / name}")
+    for cell in STACK_CELLS:
+        lines.append(f".include {root / 'cells' / (cell + '.spice')}")
+    lines += [
+        f".temp {corner['temp']}",
+        f"vdd vdd 0 {corner['vdd']}",
+        f"vbench bench 0 {corner['vdd']}",
+        "ibias bench ibias 100u",
+        "vpd pd 0 0",
+        "rsourcep inp 0 50",
+        "rsourcen inn 0 50",
+        "xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias",
+        "xinbuf vdd 0 inp inn nb_in ckp ckn presc_inbuf",
+        "xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv",
+        "xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let clock_cm = v(ckp)",
+        'echo "clock_cm = $&clock_cm"',
+    ]
+    for name, (instance, model, drain, source) in STACK_DEVICES.items():
+        device = f"@m.{instance}.m{model}"
+        source_voltage = "0" if source == "0" else f"v({source})"
+        lines += [f"let {name}_vds = v({drain}) - {source_voltage}",
+                  f"let {name}_vdsat = {device}[vdsat]",
+                  f"let {name}_id = {device}[id]",
+                  f'echo "{name}_vds = $&{name}_vds"',
+                  f'echo "{name}_vdsat = $&{name}_vdsat"',
+                  f'echo "{name}_id = $&{name}_id"']
+    lines += ["let t5_vgs = v(ckp) - v(xtwdiv.tail)", 'echo "t5_vgs = $&t5_vgs"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_printed(text, names):
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in names:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise RuntimeError(f"ngspice printed a value that is not a number: {line.strip()}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"ngspice did not print {', '.join(missing)}")
+    return values
+
+
+def stack_names():
+    names = ["clock_cm", "t5_vgs"]
+    for device in STACK_DEVICES:
+        names += [f"{device}_vds", f"{device}_vdsat", f"{device}_id"]
+    return names
+
+
+def stack_operating_point(corner=STACK_CORNER):
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "stack.sp"
+        deck.write_text(stack_deck(corner))
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                                text=True, timeout=120)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the stack deck: {result.stderr.strip()[-400:]}")
+    return parse_printed(result.stdout, stack_names())
+
+
+def stack_rows(values, headroom=HEADROOM):
+    """(device, vds, vdsat + headroom, margin) for each device of the clock path."""
+    rows = []
+    for device in STACK_DEVICES:
+        needed = values[f"{device}_vdsat"] + headroom
+        rows.append((device, values[f"{device}_vds"], needed, values[f"{device}_vds"] - needed))
+    return rows
+
+
 # bias settling
 
 def bias_settling():
@@ -382,6 +488,14 @@ def main():
     margins = {corner: triode_margin(corner, ratio) for corner in LVT}
     worst = min(margins, key=margins.get)
     print(f"triode_margin_worst = {margins[worst]:.2f} V ({worst})")
+
+    corner = STACK_CORNER["name"]
+    values = stack_operating_point()
+    print(f"stack_clock_cm_{corner} = {values['clock_cm']:.3f} V")
+    print(f"stack_t5_vgs_{corner} = {values['t5_vgs']:.3f} V")
+    for device, vds, needed, margin in stack_rows(values):
+        print(f"stack_{device}_vds_{corner} = {vds:.3f} V (vdsat + 50 mV {needed:.3f} V, "
+              f"margin {margin * 1e3:+.0f} mV, {values[device + '_id'] * 1e3:.3f} mA)")
 
     for node, (total, charge, settle, overall) in bias_settling().items():
         print(f"settle_{node} = {overall * ns:.2f} ns (c {total * ff:.0f} fF, "

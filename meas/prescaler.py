@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLE_NS = {"div": 40.0, "power_up": 90.0}
+SETTLE_NS = {"div": 40.0, "power_up": 90.0, "core": 40.0}
 PERIOD_COUNT = 48
 WAKE_GOOD_PERIODS = 32
 WAKE_TOLERANCE = 0.05
@@ -14,6 +14,7 @@ WAKE_TAIL = 1.05
 IPD_WINDOW = 20e-9
 PD_HIGH = 0.9
 RATIO = 4
+CORE_RATIO = 2
 
 
 class MeasurementError(Exception):
@@ -103,39 +104,54 @@ def high_fraction(time, values, level, start, stop):
 
 # figures
 
-def divider_figures(time, out, supply, fin, vdd, settle):
-    level = vdd / 2
+def period_ratios(time, values, level, fin, settle):
+    """Periods between rising crossings after settling, in input periods, with the rising
+    crossings used and whether all of them were whole periods."""
     end = time[-1]
     if end <= settle:
         raise MeasurementError(f"record ends at {end * 1e9:.3f} ns, before the settling time")
 
-    rises = crossings(time, out, level, rising=True)
+    rises = crossings(time, values, level, rising=True)
     rises = rises[rises >= settle]
-    falls = crossings(time, out, level, rising=False)
-
     if len(rises) > PERIOD_COUNT:
         rises = rises[:PERIOD_COUNT + 1]
-        periods = np.diff(rises)
+        return np.diff(rises) * fin, rises, True
+
+    print(f"only {max(len(rises) - 1, 0)} whole periods after settling", file=sys.stderr)
+    # the open tail is a lower bound on one more period, so a stalled signal reads far from nominal
+    tail = end - (rises[-1] if len(rises) else settle)
+    return np.append(np.diff(rises), tail) * fin, rises, False
+
+
+def worst_and_jitter(ratios, fin, nominal):
+    worst = ratios[np.argmax(np.abs(ratios - nominal))]
+    deviations = (ratios - nominal) / fin
+    return worst, 1e12 * np.sqrt(np.mean(deviations ** 2))
+
+
+def divider_figures(time, out, supply, fin, vdd, settle):
+    level = vdd / 2
+    ratios, rises, whole = period_ratios(time, out, level, fin, settle)
+    if whole:
+        falls = crossings(time, out, level, rising=False)
         # first fall at or after each rise, which always lies before the next rise
         high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
-        duty = np.mean(high / periods)
+        duty = np.mean(high / np.diff(rises))
         current = -mean_between(time, supply, rises[0], rises[-1])
     else:
-        print(f"only {max(len(rises) - 1, 0)} whole output periods after settling", file=sys.stderr)
-        # the open tail is a lower bound on one more period, so a stalled output reads far from 4
-        tail = end - (rises[-1] if len(rises) else settle)
-        periods = np.append(np.diff(rises), tail)
-        duty = high_fraction(time, out, level, settle, end)
-        current = -mean_between(time, supply, settle, end)
+        duty = high_fraction(time, out, level, settle, time[-1])
+        current = -mean_between(time, supply, settle, time[-1])
 
-    ratios = periods * fin
-    deviations = periods - RATIO / fin
-    return {
-        "ratio": ratios[np.argmax(np.abs(ratios - RATIO))],
-        "duty_pct": 100 * duty,
-        "idd_ma": 1e3 * current,
-        "jitter_ps": 1e12 * np.sqrt(np.mean(deviations ** 2)),
-    }
+    worst, jitter = worst_and_jitter(ratios, fin, RATIO)
+    return {"ratio": worst, "duty_pct": 100 * duty, "idd_ma": 1e3 * current, "jitter_ps": jitter}
+
+
+def core_figures(time, phase, fin, settle):
+    # the summed phase (i1 + i2) - (i3 + i4) swings about zero at fin / 2
+    ratios = period_ratios(time, phase, 0.0, fin, settle)[0]
+    worst, jitter = worst_and_jitter(ratios, fin, CORE_RATIO)
+    after = phase[time >= settle]
+    return {"ratio": worst, "jitter_ps": jitter, "phase_vpp": after.max() - after.min()}
 
 
 def input_swing(time, inp, inn, settle):
@@ -195,6 +211,10 @@ def measure(bench, settle_ns=None):
     settle = SETTLE_NS[bench] if settle_ns is None else settle_ns
     if not math.isfinite(settle) or settle < 0:
         raise MeasurementError(f"settling time must be zero or more: {settle}")
+    if bench == "core":
+        record = read_record(path, ["time", "phase"])
+        return core_figures(record["time"], record["phase"], fin, settle * 1e-9)
+
     names = ["time", "v(out)", "i(vdd)"]
     if bench == "div":
         names += ["v(inp)", "v(inn)"]
@@ -207,7 +227,7 @@ def measure(bench, settle_ns=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a prescaler bench")
-    parser.add_argument("bench", choices=["div", "wake", "power_up"])
+    parser.add_argument("bench", choices=["div", "wake", "power_up", "core"])
     parser.add_argument("--settle-ns", type=float)
     arguments = parser.parse_args(argv)
     try:

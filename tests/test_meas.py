@@ -285,6 +285,59 @@ def test_power_up_settling(tmp_path):
     assert printed(run("div", tmp_path))["ratio"] == pytest.approx(7.0, abs=1e-5)
 
 
+# core
+
+def core_phase(periods, start=40.3e-9, swing=1.2, tail=0.0):
+    # a sine-like summed phase whose rising zero crossings follow the given periods
+    rises = start + np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.arange(0, rises[-1] + tail + 0.5 / FIN, 1e-12)
+    index = np.clip(np.searchsorted(rises, time, side="right") - 1, 0, len(rises) - 2)
+    fraction = (time - rises[index]) / np.diff(rises)[index]
+    phase = 0.5 * swing * np.sin(2 * np.pi * fraction)
+    phase[time < rises[0]] = -0.1
+    phase[time > rises[-1]] = 0.5 * swing * np.sin(2 * np.pi * (time[time > rises[-1]] - rises[-1]) * FIN / 2)
+    return time, phase
+
+
+def test_core_divides_by_two():
+    figures = meas.core_figures(*core_phase([2 / FIN] * 60), FIN, 40e-9)
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["jitter_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["phase_vpp"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.9, 2.3, 2.3), (2.3, 1.9, 2.3), (1.6, 2.3, 1.6), (2.3, 1.6, 1.6)])
+def test_core_worst_period_in_either_order(first, second, worst):
+    periods = [2 / FIN] * 60
+    periods[5] = first / FIN
+    periods[25] = second / FIN
+    assert meas.core_figures(*core_phase(periods), FIN, 40e-9)["ratio"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_core_free_running():
+    # a core that runs free at 3/4 of fin / 2 reads 2.67, not 2
+    figures = meas.core_figures(*core_phase([8 / 3 / FIN] * 60), FIN, 40e-9)
+    assert figures["ratio"] == pytest.approx(8 / 3, abs=1e-4)
+    assert figures["jitter_ps"] == pytest.approx(1e12 * 2 / 3 / FIN, abs=0.05)
+
+
+def test_core_stalled():
+    time = np.arange(0, 140e-9, 1e-12)
+    figures = meas.core_figures(time, np.full_like(time, 0.02), FIN, 40e-9)
+    assert figures["ratio"] == pytest.approx((time[-1] - 40e-9) * FIN)
+    assert figures["phase_vpp"] == 0.0
+
+
+def test_core_command_line(tmp_path):
+    time, phase = core_phase([2 / FIN] * 60)
+    write_record(tmp_path, "core", {"time": time[::5], "phase": phase[::5]})
+    figures = printed(run("core", tmp_path))
+    assert list(figures) == ["ratio", "jitter_ps", "phase_vpp"]
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-3)
+    write_record(tmp_path, "core", {"time": time[::5], "v(out)": phase[::5]})
+    assert_failed(run("core", tmp_path))
+
+
 # wake
 
 def lock_edges(start, count):
