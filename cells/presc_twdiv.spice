@@ -1,8 +1,10 @@
 .subckt presc_twdiv vdd vss ckp ckn nb_tw i1 i2 i3 i4
 
 * local bias, 10 x the diode for 1.0 mA
-xdiode nb_tw nb_tw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xtail tail nb_tw vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+* 80 um brings the tail's vdsat from 0.21 to 0.15 V, because at ss_cold and 1.62 V the clock
+* common mode leaves it under 0.2 V (stack table of twdiv_design.py)
+xdiode nb_tw nb_tw vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=1.16 ps=7.74
+xtail tail nb_tw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=5.8 ps=17.28
 
 * clocked pair
 * 12 um steers 98 % of the tail with the 0.6 vppd clock of a 200 mvppd input at tt (twdiv_design.py)
