@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff design clean
+.PHONY: all sim test unit signoff design sensitivity mismatch crossings clean
 
 all: test
 
@@ -19,6 +19,31 @@ sim: $(PYTHON)
 
 design: $(PYTHON)
 	$(PYTHON) design/twdiv_design.py
+
+# records outside CI, each from one signoff sim run
+SENSITIVITY_FIN := 1e9,1.5e9,2e9,2.5e9
+SENSITIVITY_VID := 0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2
+CROSSING_CORNERS := ss_cold_low_rc,ff_hot_1v62_low_rc,ff_hot_1v62_high_rc,ff_cold_high_rc
+
+# signoff sim exits non-zero when a row is missed, which the low amplitudes of a sweep are meant to
+# show, so its status is ignored and the record script fails on a run that printed nothing usable
+sensitivity: $(PYTHON)
+	-signoff sim signoff/prescaler.toml div --corner tt,ss_hot,ff_hot --samples 0 \
+		--at fin=$(SENSITIVITY_FIN) --at vid=$(SENSITIVITY_VID) --out build/sensitivity
+	$(PYTHON) meas/sweeps.py sensitivity build/sensitivity > build/sensitivity.csv
+	mv build/sensitivity.csv doc/sensitivity.csv
+
+mismatch: $(PYTHON)
+	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 --at fin=1e9,2e9 --at vid=0.2 \
+		--out build/mismatch
+	$(PYTHON) meas/sweeps.py mismatch build/mismatch > build/mismatch.md
+	mv build/mismatch.md doc/mismatch.md
+
+crossings: $(PYTHON)
+	-signoff sim design/crossings.toml div wake stability --corner $(CROSSING_CORNERS) --samples 0 \
+		--at fin=1e9,2e9 --at vid=0.2 --out build/crossings
+	$(PYTHON) meas/sweeps.py crossings build/crossings > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -408,9 +408,12 @@ def parse_printed(text, names):
         name, equals, value = line.partition(" = ")
         if equals and name.strip() in names:
             try:
-                values[name.strip()] = float(value)
+                number = float(value)
             except ValueError:
+                number = float("nan")
+            if not np.isfinite(number):
                 raise RuntimeError(f"ngspice printed a value that is not a number: {line.strip()}")
+            values[name.strip()] = number
     missing = [name for name in names if name not in values]
     if missing:
         raise RuntimeError(f"ngspice did not print {', '.join(missing)}")

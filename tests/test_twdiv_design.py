@@ -224,3 +224,55 @@ def test_script_output():
         tsc = float(values[f"tsc_{corner}"].split()[0])
         switching = float(values[f"ts_1g0_{corner}"].split()[0])
         assert tsc >= design.TSC_MARGIN * switching
+
+
+# stack at ss_cold
+
+STACK_PRINTED = """Circuit: core stack at ss_cold
+clock_cm = 1.100000e+00
+t5_vgs = 8.700000e-01
+tail_vds = 2.300000e-01
+tail_vdsat = 1.500000e-01
+tail_id = 1.000000e-03
+t5_vds = 2.600000e-01
+t5_vdsat = 1.400000e-01
+t5_id = 5.000000e-04
+"""
+
+
+def test_stack_printed_values():
+    values = design.parse_printed(STACK_PRINTED, design.stack_names())
+    assert values["clock_cm"] == pytest.approx(1.1)
+    assert values["tail_vdsat"] == pytest.approx(0.15)
+
+
+def test_stack_margin_against_vdsat_and_headroom():
+    values = design.parse_printed(STACK_PRINTED, design.stack_names())
+    rows = {device: (vds, needed, margin) for device, vds, needed, margin in design.stack_rows(values)}
+    assert rows["tail"] == pytest.approx((0.23, 0.20, 0.03))
+    assert rows["t5"] == pytest.approx((0.26, 0.19, 0.07))
+    short = dict(values, tail_vds=0.15)
+    tail = [row for row in design.stack_rows(short) if row[0] == "tail"][0]
+    assert tail[3] == pytest.approx(-0.05)
+
+
+def test_stack_value_missing_fails():
+    text = STACK_PRINTED.replace("tail_vdsat", "tail_vdsat_other")
+    with pytest.raises(RuntimeError, match="tail_vdsat"):
+        design.parse_printed(text, design.stack_names())
+
+
+def test_stack_value_garbled_fails():
+    text = STACK_PRINTED.replace("8.700000e-01", "nan")
+    with pytest.raises(RuntimeError, match="not a number"):
+        design.parse_printed(text, design.stack_names())
+
+
+def test_stack_deck_reads_the_slow_corner(tmp_path):
+    deck = design.stack_deck(pdk_root=tmp_path)
+    assert "parameters_fet_ss.spice" in deck
+    assert "res_high__cap_high.spice" in deck
+    assert ".temp -20" in deck
+    assert "vdd vdd 0 1.62" in deck
+    for cell in design.STACK_CELLS:
+        assert f"cells/{cell}.spice" in deck
