@@ -4,8 +4,9 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit signoff design sensitivity mismatch crossings clean
+.PHONY: all sim test unit signoff design layout sensitivity mismatch crossings clean
 
 all: test
 
@@ -14,41 +15,51 @@ $(PYTHON):
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
 
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	signoff sim signoff/prescaler.toml div --corner tt --samples 0
 
 design: $(PYTHON)
 	$(PYTHON) design/twdiv_design.py
 
-# records outside CI, each from one signoff sim run
+# magic exits 0 after a script error, so the gds is removed first and its absence is the failure
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/presc_twdiv.gds
+	$(MAGIC) layout/presc_twdiv.tcl < /dev/null > build/layout/presc_twdiv.log 2>&1
+	@test -s build/layout/presc_twdiv.gds || { tail -n 20 build/layout/presc_twdiv.log; exit 1; }
+
+# records outside CI, each from one signoff sim run on JOBS cores
+JOBS ?= $(shell nproc)
 SENSITIVITY_FIN := 1e9,1.5e9,2e9,2.5e9
 SENSITIVITY_VID := 0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_1v62_low_rc,ff_hot_1v62_high_rc,ff_cold_high_rc
 
 # signoff sim exits non-zero when a row is missed, which the low amplitudes of a sweep are meant to
 # show, so its status is ignored and the record script fails on a run that printed nothing usable
-sensitivity: $(PYTHON)
-	-signoff sim signoff/prescaler.toml div --corner tt,ss_hot,ff_hot --samples 0 \
+sensitivity: $(PYTHON) layout
+	-signoff sim signoff/prescaler.toml div --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) \
 		--at fin=$(SENSITIVITY_FIN) --at vid=$(SENSITIVITY_VID) --out build/sensitivity
 	$(PYTHON) meas/sweeps.py sensitivity build/sensitivity > build/sensitivity.csv
 	mv build/sensitivity.csv doc/sensitivity.csv
 
-mismatch: $(PYTHON)
-	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 --at fin=1e9,2e9 --at vid=0.2 \
+mismatch: $(PYTHON) layout
+	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 -j $(JOBS) --at fin=1e9,2e9 --at vid=0.2 \
 		--out build/mismatch
 	$(PYTHON) meas/sweeps.py mismatch build/mismatch > build/mismatch.md
 	mv build/mismatch.md doc/mismatch.md
 
-crossings: $(PYTHON)
-	-signoff sim design/crossings.toml div wake stability --corner $(CROSSING_CORNERS) --samples 0 \
+# the stability deck takes no input signal, so it runs on its own
+crossings: $(PYTHON) layout
+	-signoff sim design/crossings.toml div wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--at fin=1e9,2e9 --at vid=0.2 --out build/crossings
-	$(PYTHON) meas/sweeps.py crossings build/crossings > build/crossings.md
+	-signoff sim design/crossings.toml stability --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings-stability
+	$(PYTHON) meas/sweeps.py crossings build/crossings build/crossings-stability > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -27,21 +27,21 @@ cload out 0 20f
 * 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/(2 x 5 ps)) = 4.5 uA
 inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
 inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
-* and across both latches, 2 x 4kT/R of 1.6 kohm plus the cross pair's channel noise gives 2.8 uA
-inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.8u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.8u 0)
+* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 2.9 uA (design/noise.py)
+inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.9u 0)
 
 .control
 set num_threads=1
 option numdgt=7
 let tstop = 40e-9 + 50 * 4 / fin
-save v(out) i(vdd) v(inp) v(inn) v(xdut.ckp) v(xdut.ckn)
+save v(out) i(vdd) v(inp) v(inn) v(xdut.ckp) v(xdut.ckn) v(xdut.xmsdiv.sum12) v(xdut.xmsdiv.sum34)
 tran 1p $&tstop 0 5p
 let clock = v(xdut.ckp) - v(xdut.ckn)
 meas tran clock_swing_vppd pp clock from=20n to=40n
 echo "clock_swing_vppd = $&clock_swing_vppd"
 set wr_singlescale
 set wr_vecnames
-wrdata div.txt v(out) i(vdd) v(inp) v(inn)
+wrdata div.txt v(out) i(vdd) v(inp) v(inn) v(xdut.xmsdiv.sum12) v(xdut.xmsdiv.sum34)
 .endc
 .end

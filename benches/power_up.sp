@@ -24,9 +24,9 @@ cload out 0 20f
 * seeded noise across the core's drain pairs, sized as in the division bench
 inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
 inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
-* and across both latches, 2 x 4kT/R of 1.6 kohm plus the cross pair's channel noise gives 2.8 uA
-inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.8u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.8u 0)
+* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 2.9 uA (design/noise.py)
+inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.9u 0)
 
 .control
 set num_threads=1

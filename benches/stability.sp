@@ -47,13 +47,16 @@ idmi1 0 fbdmi1 dc 0 ac 1
 idmi2 0 fbdmi2 dc 0 ac 1 180
 
 * input buffer common-mode loop, opened between its output tap and its gate resistors
-* Each copy has its own bias block, sources and core load, so the two injections do not couple.
+* Each copy has its own bias block, sources, second stage and core, so the two injections do not couple.
 vbench bench 0 {vdd}
 ibiasv bench ibiasv 100u
 xbiasv vdd 0 ibiasv 0 nb_inv nb_twv nb_msv pdbv presc_bias
 rsourcepv inpv 0 50
 rsourcenv innv 0 50
-xinbufv vdd 0 inpv innv nb_inv ckpv cknv tapv commonv presc_inbuf_stage
+xinbufv vdd 0 inpv innv nb_inv firstpv firstnv tapv commonv presc_inbuf_stage
+xlimiterv vdd 0 firstpv firstnv nb_inv ckpv cknv presc_inbuf_limiter
+cwire_firstpv firstpv 0 4f
+cwire_firstnv firstnv 0 4f
 xtwdivv vdd 0 ckpv cknv nb_twv i1v i2v i3v i4v presc_twdiv
 vinbufv commonv tapv dc 0 ac 1
 
@@ -61,7 +64,10 @@ ibiasi bench ibiasi 100u
 xbiasi vdd 0 ibiasi 0 nb_ini nb_twi nb_msi pdbi presc_bias
 rsourcepi inpi 0 50
 rsourceni inni 0 50
-xinbufi vdd 0 inpi inni nb_ini ckpi ckni tapi commoni presc_inbuf_stage
+xinbufi vdd 0 inpi inni nb_ini firstpi firstni tapi commoni presc_inbuf_stage
+xlimiteri vdd 0 firstpi firstni nb_ini ckpi ckni presc_inbuf_limiter
+cwire_firstpi firstpi 0 4f
+cwire_firstni firstni 0 4f
 xtwdivi vdd 0 ckpi ckni nb_twi i1i i2i i3i i4i presc_twdiv
 vinbufi commoni tapi dc 0
 iinbufi 0 commoni dc 0 ac 1

@@ -16,7 +16,7 @@ def trrandom_sigma(density, step):
 
 PAIRS = {
     "core drain pair": (2000.0, 11e-3),
-    "latch output pair": (1600.0, 3.5e-3),
+    "latch output pair": (1200.0, 3.5e-3),
 }
 
 

@@ -16,18 +16,39 @@ ROOT = Path(__file__).resolve().parents[1]
 TAIL_CURRENT = 1.0e-3
 LOAD_RESISTANCE = 2.0e3
 RING_RESISTANCE = 2.0e3
+# The drawn r. With the measured clock swings the criterion below picks r = 0.30, because the
+# model's sine clock never leaves the clocked pair's window at ff_hot and switches for the whole
+# half period, while the buffer's limited clock does not. On the transistor chain r = 0.30 and
+# r = 0.35 divided alike at ss_cold and ss_hot at 2.0 and 2.5 GHz, and r = 0.35 divides at ff_hot
+# at 1.0 GHz from 100 mVppd, so the drawn core keeps 0.35 (Design failures, Travelling-wave core).
 RATIO = 0.35
 CORE_WIDTH, CORE_LENGTH = 32e-6, 0.15e-6
 CLOCK_WIDTH, CLOCK_LENGTH = 12e-6, 0.15e-6
 
-# The core's own drain (capbd + cgdo) is about 14 fF of this. The rest is an estimate of
-# the divider's coupling capacitors, the ring resistors and the wiring.
-DRAIN_CAPACITANCE = 60e-15
+# drain load
+# The core's own drain (capbd + cgdo) is about 14 fF and its wiring in the drawn core 20 fF
+# (19.5 to 20.7 fF on i1 to i4 in the extracted netlist). The divider sums two phases through a
+# capacitor each into the gates of its clocked pairs. While the two phases move together, a
+# drain sees its capacitor in series with the rest of the summing node; while they move apart,
+# the summing node stays put and the drain sees the whole capacitor. tsc is taken with the light
+# load and the step delay with the heavy one.
+OWN_CAPACITANCE = 14e-15
+WIRING_CAPACITANCE = 20e-15
+# 5.4 x 5.4 um MIM
+SUMMING_CAPACITANCE = 62e-15
+# 24 um of clocked lvt gate (8 um track and 16 um hold) and 8 fF of wiring
+SUMMING_NODE = 24e-6 * 37.0e-15 / CORE_WIDTH + 8e-15
+SUMMING_LIGHT = SUMMING_CAPACITANCE * SUMMING_NODE / (2 * SUMMING_CAPACITANCE + SUMMING_NODE)
+SUMMING_HEAVY = SUMMING_CAPACITANCE
+LIGHT_CAPACITANCE = OWN_CAPACITANCE + WIRING_CAPACITANCE + SUMMING_LIGHT
+HEAVY_CAPACITANCE = OWN_CAPACITANCE + WIRING_CAPACITANCE + SUMMING_HEAVY
 
 # clock and timing targets
-INPUT_AMPLITUDE = 0.2
+# Clock at T5 and T6 from 200 mVppd at 1.0 GHz (div bench on the extracted core, clock_swing_vppd).
+# The model drives the clocked pair with a sine of this swing, which switches more slowly than
+# the limited clock.
+CLOCK_SWING = {"tt": 0.67, "ff_cold": 0.60, "ff_hot": 0.60, "ss_cold": 0.71, "ss_hot": 0.72}
 CLOCK_LIMIT = 0.8
-BUFFER_GAIN = {"tt": 3.0, "ff_cold": 3.0, "ff_hot": 3.0, "ss_cold": 2.5, "ss_hot": 2.5}
 # 1.3 admits r = 0.40, which stalled the transistor core at ff_hot, 1.0 GHz and 100 mVppd
 TSC_MARGIN = 2.0
 DESIGN_FREQUENCY = 1.0e9
@@ -168,27 +189,27 @@ def ratio_range(corners=tuple(LVT), load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
 
 # clock
 
-def clock_amplitude(corner, input_amplitude=INPUT_AMPLITUDE):
+def clock_amplitude(corner, swing=None):
     """Differential peak at T5/T6."""
-    return min(BUFFER_GAIN[corner] * input_amplitude, CLOCK_LIMIT) / 2
+    return (CLOCK_SWING[corner] if swing is None else swing) / 2
 
 
-def switching_time(corner, frequency, input_amplitude=INPUT_AMPLITUDE):
+def switching_time(corner, frequency, swing=None):
     # The clocked pair steers all of I once |A sin(wt)| exceeds its window sqrt(2) Vov5, with
     # Vov5 = sqrt(I / k5) at balance. The tails therefore move only while
     # |wt| < asin(sqrt(2) Vov5 / A) around each zero crossing, so
     # ts = 2 asin(sqrt(2) Vov5 / A) / w. A clock that never leaves the window steers only
     # part of I and spends the whole half period switching.
     window = np.sqrt(2 * TAIL_CURRENT / clock_gain(corner))
-    amplitude = clock_amplitude(corner, input_amplitude)
+    amplitude = clock_amplitude(corner, swing)
     if amplitude <= window:
         return 0.5 / frequency
     return 2 * np.arcsin(window / amplitude) / (2 * np.pi * frequency)
 
 
-def clock_steering(corner, input_amplitude=INPUT_AMPLITUDE):
+def clock_steering(corner, swing=None):
     """Fraction of I steered at the clock peak."""
-    amplitude = clock_amplitude(corner, input_amplitude)
+    amplitude = clock_amplitude(corner, swing)
     plus, minus = pair_split(TAIL_CURRENT, clock_gain(corner), amplitude)
     return (plus - minus) / TAIL_CURRENT
 
@@ -196,7 +217,7 @@ def clock_steering(corner, input_amplitude=INPUT_AMPLITUDE):
 # switching model
 
 class Core:
-    def __init__(self, corner, ratio, drain_capacitance=DRAIN_CAPACITANCE,
+    def __init__(self, corner, ratio, drain_capacitance=LIGHT_CAPACITANCE,
                  load=LOAD_RESISTANCE, ring=RING_RESISTANCE):
         factor = RESISTOR_FACTOR[corner]
         self.corner = corner
@@ -252,10 +273,10 @@ def ramp_tails(switching):
     return tails
 
 
-def sine_tails(corner, frequency, input_amplitude=INPUT_AMPLITUDE):
+def sine_tails(corner, frequency, swing=None):
     # clock difference A cos(wt), held at its opposite peak after half a period
     gain = clock_gain(corner)
-    amplitude = clock_amplitude(corner, input_amplitude)
+    amplitude = clock_amplitude(corner, swing)
 
     def tails(t):
         phase = 2 * np.pi * frequency * min(t, 0.5 / frequency)
@@ -293,9 +314,9 @@ def critical_time(core, shortest=10e-12, longest=5e-9, points=25, iterations=8):
     return low
 
 
-def step_delay(core, frequency=STEP_FREQUENCY, input_amplitude=INPUT_AMPLITUDE):
+def step_delay(core, frequency=STEP_FREQUENCY, swing=None):
     """Clock zero crossing to 90 % of the swing of C2, sine clock through the clocked pair."""
-    tails = sine_tails(core.corner, frequency, input_amplitude)
+    tails = sine_tails(core.corner, frequency, swing)
     times, voltages = core.run(tails, 0.5 / frequency + 20 * core.tau)
     if not core.stepped(voltages[:, -1], tails(times[-1])[1]):
         return np.inf
@@ -310,31 +331,33 @@ def step_delay(core, frequency=STEP_FREQUENCY, input_amplitude=INPUT_AMPLITUDE):
 
 # design choice
 
-def divides(ratio, capacitance):
-    """The sine-clocked step completes at every corner at both design frequencies."""
+def divides(ratio, light=LIGHT_CAPACITANCE, heavy=HEAVY_CAPACITANCE):
+    """The sine-clocked step completes at every corner at both design frequencies, with either
+    drain load."""
     for corner in LVT:
         for frequency in (DESIGN_FREQUENCY, STEP_FREQUENCY):
-            if not np.isfinite(step_delay(Core(corner, ratio, capacitance), frequency)):
-                return False
+            for capacitance in (light, heavy):
+                if not np.isfinite(step_delay(Core(corner, ratio, capacitance), frequency)):
+                    return False
     return True
 
 
-def choose(ratios=RATIOS, capacitance=DRAIN_CAPACITANCE):
-    """Largest r that divides everywhere, has the tsc margin at the fast corners and steps in
-    time at the slow ones, with no capacitance added to the drains."""
+def choose(ratios=RATIOS, light=LIGHT_CAPACITANCE, heavy=HEAVY_CAPACITANCE):
+    """Largest r that divides everywhere, has the tsc margin at the fast corners with the light
+    drain load and steps in time at the slow ones with the heavy load."""
     # The static lower bound of ratio_range assumes that the ladder alone must switch the next
     # pair. The ring's own gain completes the switch, so that bound is printed and not applied.
     highest = ratio_range()[1]
     for ratio in sorted(ratios, reverse=True):
         if ratio >= highest:
             continue
-        margin = min(critical_time(Core(corner, ratio, capacitance))
+        margin = min(critical_time(Core(corner, ratio, light))
                      / switching_time(corner, DESIGN_FREQUENCY) for corner in FAST_CORNERS)
         if margin < TSC_MARGIN:
             continue
-        delay = max(step_delay(Core(corner, ratio, capacitance)) for corner in SLOW_CORNERS)
-        if delay < STEP_LIMIT and divides(ratio, capacitance):
-            return ratio, capacitance
+        delay = max(step_delay(Core(corner, ratio, heavy)) for corner in SLOW_CORNERS)
+        if delay < STEP_LIMIT and divides(ratio, light, heavy):
+            return ratio
     return None
 
 
@@ -355,6 +378,7 @@ STACK_CELLS = ("presc_bias", "presc_inbuf", "presc_twdiv", "presc_msdiv")
 STACK_DEVICES = {
     "tail": ("xtwdiv.xtail", "sky130_fd_pr__nfet_01v8", "xtwdiv.tail", "0"),
     "t5": ("xtwdiv.xt5", "sky130_fd_pr__nfet_01v8_lvt", "xtwdiv.source13", "xtwdiv.tail"),
+    "latch_tail": ("xmsdiv.xtailm", "sky130_fd_pr__nfet_01v8", "xmsdiv.tailm", "0"),
 }
 
 
@@ -461,7 +485,7 @@ def bias_settling():
 
 def main():
     choice = choose()
-    ratio, capacitance = choice or (RATIO, DRAIN_CAPACITANCE)
+    ratio = choice or RATIO
     lowest, highest = ratio_range()
     ps, ns, ff = 1e12, 1e9, 1e15
 
@@ -471,16 +495,30 @@ def main():
     print(f"rbl = {(1 - ratio) * RING_RESISTANCE:.0f} ohm")
     print(f"ra = {ratio * RING_RESISTANCE:.0f} ohm")
     print(f"tail = {TAIL_CURRENT * 1e3:.2f} mA")
-    print(f"drain_capacitance = {capacitance * ff:.0f} fF")
-    print(f"tau = {LOAD_RESISTANCE * capacitance * ps:.0f} ps")
+    print(f"drain_capacitance_light = {LIGHT_CAPACITANCE * ff:.0f} fF")
+    print(f"drain_capacitance_heavy = {HEAVY_CAPACITANCE * ff:.0f} fF")
+    print(f"tau_light = {LOAD_RESISTANCE * LIGHT_CAPACITANCE * ps:.0f} ps")
+    print(f"tau_heavy = {LOAD_RESISTANCE * HEAVY_CAPACITANCE * ps:.0f} ps")
     for corner in ("tt",) + FAST_CORNERS:
-        core = Core(corner, ratio, capacitance)
+        core = Core(corner, ratio, LIGHT_CAPACITANCE)
+        print(f"clock_swing_{corner} = {CLOCK_SWING[corner]:.2f} V")
         print(f"tsc_{corner} = {critical_time(core) * ps:.0f} ps")
         print(f"ts_1g0_{corner} = {switching_time(corner, DESIGN_FREQUENCY) * ps:.0f} ps")
         print(f"clock_steering_{corner} = {clock_steering(corner):.2f}")
     for corner in SLOW_CORNERS:
-        delay = step_delay(Core(corner, ratio, capacitance))
+        delay = step_delay(Core(corner, ratio, HEAVY_CAPACITANCE))
+        print(f"clock_swing_{corner} = {CLOCK_SWING[corner]:.2f} V")
         print(f"step_delay_2g0_{corner} = {delay * ps:.0f} ps")
+
+    # the drawn core, whose r may differ from the criterion's
+    print(f"r_drawn = {RATIO:.2f}")
+    for corner in FAST_CORNERS:
+        tsc = critical_time(Core(corner, RATIO, LIGHT_CAPACITANCE))
+        print(f"tsc_drawn_{corner} = {tsc * ps:.0f} ps "
+              f"({tsc / switching_time(corner, DESIGN_FREQUENCY):.2f} x ts)")
+    for corner in SLOW_CORNERS:
+        delay = step_delay(Core(corner, RATIO, HEAVY_CAPACITANCE))
+        print(f"step_delay_2g0_drawn_{corner} = {delay * ps:.0f} ps")
 
     gains = {corner: holding_gain(corner, ratio) for corner in LVT}
     worst = min(gains, key=gains.get)

@@ -98,3 +98,74 @@ does yet.
      - minor
      - Only the 2 ns limit on the coupling time constant is kept.
      - wake row at every corner
+
+Second review
+-------------
+
+The second review of the plan (Design review, second review) found the faults below once the first
+chain divided in CI. Each was fixed in the plan and then in the circuits, except S8, which comes with
+the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each bench source had an amplitude of vid/2, so vid = 0.2 put 400 mVppd on the pins. With
+       vid/4 and the benches' noise the division bench read 1.695 at 1.0 GHz, ff_hot, and 4.0073 at
+       2.0 GHz, ss_cold.
+     - blocks div_1g0 (false pass)
+     - Each source has an amplitude of vid/4, and the division bench prints the pin swing as
+       input_vppd.
+     - input_vppd in every division run, the input swing tests of the measurement module, div rows
+   * - S2
+     - The single-stage buffer had a gain of about 1.7 at 1.0 GHz, and below about 0.25 to 0.3 Vppd of
+       clock the core runs free.
+     - blocks div_1g0 at ff_hot
+     - A second DC-coupled, resistively loaded stage, so the buffer limits.
+     - the sensitivity record (make sensitivity), clock_swing_vppd printed by the division bench, div
+       rows
+   * - S3
+     - Half pairs on (i1, i3) and (i2, i4) switch a quarter of a clock period apart, so each latch
+       output moved in two steps and the benches' noise became 2.9 ps rms of period jitter at 1.0 GHz.
+     - costs margin
+     - (i1 + i2) - (i3 + i4) is formed by capacitors before one clocked pair a latch.
+     - jitter_ps printed by the division bench, the mismatch record (make mismatch), div rows
+   * - S4
+     - Summing capacitors put their whole value on a drain where the two summed phases move apart,
+       which would slow the step at ss_cold beyond a half period at 2.0 GHz.
+     - blocks div_2g0 at the slow corners
+     - Summing capacitors of about twice the clocked gates' load, entered into the core analysis as a
+       heavy drain load for the step delay.
+     - the core analysis's printed step delay, div_2g0 and div_2g5_slow at ss_cold and ss_hot
+   * - S5
+     - The summed clock's coupling drooped within a half period at 1.0 GHz, ff_hot.
+     - costs margin
+     - A coupling time constant of at least 5 ns.
+     - latch_clock_end_vppd printed by the division bench (the summed clock at 85 % of each of its
+       half periods), div_1g0 at ff_hot
+   * - S6
+     - A drain common mode 0.2 V under vdd gives a holding gain of about 0.85 at ff_hot, and at
+       ss_cold the core's tail kept about 0.15 V against a Vdsat of about 0.2 V.
+     - costs margin at ss_cold
+     - I·Rc stays at 2 V, the tail is widened, the buffer's second stage sets the clock common mode
+       for the tail, and the core analysis tabulates the stack at ss_cold.
+     - the stack table of the core analysis and its tests, div rows at ss_cold
+   * - S7
+     - The master-slave clock bias was a Vgs under vdd, which left the latch tail about 0.10 V at
+       ss_cold and 1.62 V.
+     - costs margin
+     - The clock bias is a diode-connected copy of the clocked device on a copy of its tail, plus a
+       resistor drop, all from vss.
+     - the latch tail's row of the stack table, div rows at ss_cold
+   * - S8
+     - The planned buffer fault (coupling capacitors at a tenth of their area) leaves a clock close to
+       the core's free-running threshold once the buffer limits.
+     - minor (fault may not trip)
+     - The buffer fault is chosen beyond the limiting margin from the recorded sensitivity.
+     - not built yet, the buffer fault comes with the model and stands in the pending list

@@ -15,6 +15,9 @@ IPD_WINDOW = 20e-9
 PD_HIGH = 0.9
 RATIO = 4
 CORE_RATIO = 2
+# the latch clock is read this far into each of its half periods, where its coupling has drooped
+# most and the next step of the core has not begun
+LATCH_CLOCK_POINT = 0.85
 
 
 class MeasurementError(Exception):
@@ -162,6 +165,18 @@ def input_swing(time, inp, inn, settle):
     return {"input_vppd": difference.max() - difference.min()}
 
 
+def latch_clock(time, summed, settle):
+    """Smallest differential clock of the master-slave divider, (sum12 - sum34), at the end of
+    its half periods after settling, given as a peak-to-peak swing."""
+    after = time >= settle
+    changes = crossings(time[after], summed[after], 0.0, rising=True)
+    changes = np.sort(np.concatenate((changes, crossings(time[after], summed[after], 0.0, rising=False))))
+    if len(changes) < 3:
+        raise MeasurementError("the latch clock crosses zero fewer than three times after settling")
+    points = changes[:-1] + LATCH_CLOCK_POINT * np.diff(changes)
+    return {"latch_clock_end_vppd": 2 * np.abs(np.interp(points, time, summed)).min()}
+
+
 def wake_figures(time, out, pd, supply, fin, vdd):
     level = vdd / 2
     pd_falls = crossings(time, pd, level, rising=False)
@@ -217,11 +232,13 @@ def measure(bench, settle_ns=None):
 
     names = ["time", "v(out)", "i(vdd)"]
     if bench == "div":
-        names += ["v(inp)", "v(inn)"]
+        names += ["v(inp)", "v(inn)", "v(xdut.xmsdiv.sum12)", "v(xdut.xmsdiv.sum34)"]
     record = read_record(path, names)
     figures = divider_figures(record["time"], record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9)
     if bench == "div":
         figures.update(input_swing(record["time"], record["v(inp)"], record["v(inn)"], settle * 1e-9))
+        summed = record["v(xdut.xmsdiv.sum12)"] - record["v(xdut.xmsdiv.sum34)"]
+        figures.update(latch_clock(record["time"], summed, settle * 1e-9))
     return figures
 
 

@@ -205,12 +205,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="records of the division sweeps")
     parser.add_argument("record", choices=["sensitivity", "mismatch", "crossings"])
     parser.add_argument("folder", help="the --out folder of signoff sim")
+    parser.add_argument("stability", nargs="?",
+                        help="crossings only: the --out folder of the stability run, if not the same")
     arguments = parser.parse_args(argv)
     try:
         runs = read_runs(arguments.folder, "div")
         if arguments.record == "crossings":
             table = crossings_table(runs, read_runs(arguments.folder, "wake"),
-                                    stability_margins(arguments.folder), arguments.folder)
+                                    stability_margins(arguments.stability or arguments.folder),
+                                    " and ".join(filter(None, (arguments.folder, arguments.stability))))
             sys.stdout.write(table)
         elif arguments.record == "sensitivity":
             grid, rows = sensitivity_rows(runs)

@@ -65,10 +65,20 @@ def input_pins(time, vppd=0.2, common=1.3, burst=None):
     return common + wave, common - wave
 
 
+def latch_clock_wave(time, peak=0.12, droop_ns=2.0, half=PERIOD / 4, common=1.2):
+    # steps of +-peak at fin / 2 that droop exponentially within each half period
+    since = np.mod(time, half)
+    sign = np.where(np.mod(time // half, 2) == 0, 1.0, -1.0)
+    wave = sign * peak * np.exp(-since / (droop_ns * 1e-9))
+    return common + wave / 2, common - wave / 2
+
+
 def div_columns(periods, vppd=0.2, **options):
     time, out, supply = divider_record(periods, **options)
     inp, inn = input_pins(time, vppd)
-    return {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn}
+    sum12, sum34 = latch_clock_wave(time)
+    return {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn,
+            "v(xdut.xmsdiv.sum12)": sum12, "v(xdut.xmsdiv.sum34)": sum34}
 
 
 def wake_record(rises, enable=60e-9, end=None, runt=None):
@@ -93,7 +103,7 @@ def wake(rises, **options):
 def write_record(directory, bench, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<15}" for name in names)]
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
     lines += [" " + "".join(f"{value: .7e}  " for value in row) for row in data]
     (directory / f"{bench}.txt").write_text("\n".join(lines) + "\n")
 
@@ -137,7 +147,7 @@ def test_clean_division_command_line(tmp_path):
     write_record(tmp_path, "div", div_columns([PERIOD] * 60))
     result = run("div", tmp_path)
     figures = printed(result)
-    assert list(figures) == ["ratio", "duty_pct", "idd_ma", "jitter_ps", "input_vppd"]
+    assert list(figures) == ["ratio", "duty_pct", "idd_ma", "jitter_ps", "input_vppd", "latch_clock_end_vppd"]
     assert figures["ratio"] == pytest.approx(4.0, abs=1e-5)
     assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
@@ -149,7 +159,9 @@ def test_columns_found_by_name(tmp_path):
     columns = div_columns([PERIOD] * 60)
     write_record(tmp_path, "div", {"v(inn)": columns["v(inn)"], "time": columns["time"],
                                    "i(vdd)": columns["i(vdd)"], "v(clk)": 0 * columns["time"],
-                                   "v(out)": columns["v(out)"], "v(inp)": columns["v(inp)"]})
+                                   "v(out)": columns["v(out)"], "v(inp)": columns["v(inp)"],
+                                   "v(xdut.xmsdiv.sum34)": columns["v(xdut.xmsdiv.sum34)"],
+                                   "v(xdut.xmsdiv.sum12)": columns["v(xdut.xmsdiv.sum12)"]})
     figures = printed(run("div", tmp_path))
     assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(5.0, abs=1e-3)
@@ -231,6 +243,31 @@ def test_input_swing_command_line(tmp_path):
     assert printed(run("div", tmp_path))["input_vppd"] == pytest.approx(0.1, rel=2e-3)
 
 
+def test_latch_clock_at_the_end_of_its_half_periods():
+    time = np.arange(0, 60e-9, 1e-12)
+    sum12, sum34 = latch_clock_wave(time, peak=0.12, droop_ns=2.0)
+    half = PERIOD / 4
+    expected = 2 * 0.12 * np.exp(-meas.LATCH_CLOCK_POINT * half / 2e-9)
+    figure = meas.latch_clock(time, sum12 - sum34, 40e-9)["latch_clock_end_vppd"]
+    assert figure == pytest.approx(expected, rel=0.01)
+    # a faster droop leaves less clock
+    sum12, sum34 = latch_clock_wave(time, peak=0.12, droop_ns=0.2)
+    assert meas.latch_clock(time, sum12 - sum34, 40e-9)["latch_clock_end_vppd"] < expected / 2
+
+
+def test_latch_clock_needs_crossings():
+    time = np.arange(0, 60e-9, 1e-12)
+    with pytest.raises(meas.MeasurementError):
+        meas.latch_clock(time, np.full_like(time, 0.1), 40e-9)
+
+
+def test_latch_clock_command_line(tmp_path):
+    write_record(tmp_path, "div", div_columns([PERIOD] * 60))
+    half = PERIOD / 4
+    expected = 2 * 0.12 * np.exp(-meas.LATCH_CLOCK_POINT * half / 2e-9)
+    assert printed(run("div", tmp_path))["latch_clock_end_vppd"] == pytest.approx(expected, rel=0.02)
+
+
 def test_only_first_periods_after_settling_count():
     periods = [PERIOD] * 60
     periods[52] = 8 / FIN
@@ -281,7 +318,9 @@ def test_power_up_settling(tmp_path):
     assert printed(run("power_up", tmp_path, "--settle-ns", "40"))["ratio"] == pytest.approx(7.0, abs=1e-5)
     assert "input_vppd" not in printed(run("power_up", tmp_path))
     inp, inn = input_pins(time)
-    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn})
+    sum12, sum34 = latch_clock_wave(time)
+    write_record(tmp_path, "div", {"time": time, "v(out)": out, "i(vdd)": supply, "v(inp)": inp, "v(inn)": inn,
+                                   "v(xdut.xmsdiv.sum12)": sum12, "v(xdut.xmsdiv.sum34)": sum34})
     assert printed(run("div", tmp_path))["ratio"] == pytest.approx(7.0, abs=1e-5)
 
 

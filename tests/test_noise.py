@@ -40,7 +40,7 @@ def test_core_pair_matches_bench():
 
 
 def test_latch_pair_matches_bench():
-    # the benches put 2.8 uA across each latch output pair
+    # the benches put 2.9 uA across each latch output pair
     resistance, transconductance = noise.PAIRS["latch output pair"]
     sigma = noise.trrandom_sigma(noise.pair_density(resistance, transconductance), 5e-12)
-    assert math.isclose(sigma, 2.8e-6, rel_tol=0.05)
+    assert math.isclose(sigma, 2.9e-6, rel_tol=0.05)

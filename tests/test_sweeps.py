@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -145,3 +147,24 @@ def test_crossings_need_the_stability_row(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nwake,tt,14,ns,schematic\n")
     with pytest.raises(sweeps.SweepError, match="no stability row"):
         sweeps.stability_margins(tmp_path)
+
+
+def test_crossings_with_the_stability_run_apart(tmp_path):
+    division, stability = tmp_path / "division", tmp_path / "stability"
+    write_run(division, "ff_cold_high_rc", "2000000000.0", 0.2, figures(4.002))
+    wake = division / "spec" / "wake" / "ff_cold_high_rc_fin_2000000000.0_vid_0.2"
+    wake.mkdir(parents=True)
+    (wake / "post.log").write_text("t_wake_ns = 7.1\nipd_ua = 0.3\n")
+    (stability / "spec").mkdir(parents=True)
+    (stability / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nstability,ff_cold_high_rc,110.2,deg,schematic\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "crossings", str(division), str(stability)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    row = result.stdout.splitlines()[-1]
+    assert row.startswith("| ff_cold_high_rc | 4.002 |")
+    assert row.endswith("| 7.1 | 0.3 | 110.2 |")
+    # without its own folder the stability row is looked for among the division runs
+    result = subprocess.run([sys.executable, str(SCRIPT), "crossings", str(division)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "values.csv" in result.stderr

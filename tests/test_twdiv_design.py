@@ -194,14 +194,24 @@ def test_switching_time():
     expected = 2 * np.arcsin(window / amplitude) / (2 * np.pi * frequency)
     assert design.switching_time("ff_cold", frequency) == pytest.approx(expected)
     assert design.switching_time("ff_cold", frequency) < 0.5 / frequency
-    larger = design.switching_time("ff_cold", frequency, 0.4)
-    assert larger < design.switching_time("ff_cold", frequency)
-    assert design.switching_time("ss_hot", frequency) == pytest.approx(0.5 / frequency)
+    larger = design.switching_time("ff_cold", frequency, 0.8)
+    assert larger < design.switching_time("ff_cold", frequency, 0.6)
+    assert design.switching_time("ff_cold", frequency, 0.1) == pytest.approx(0.5 / frequency)
+    assert design.switching_time("ff_cold", 2 * frequency) == pytest.approx(expected / 2)
 
 
-def test_clock_limit():
-    assert design.clock_amplitude("tt", 0.2) == pytest.approx(0.3)
-    assert design.clock_amplitude("tt", 1.0) == pytest.approx(design.CLOCK_LIMIT / 2)
+def test_clock_amplitude_is_half_the_swing():
+    assert design.clock_amplitude("tt", 0.6) == pytest.approx(0.3)
+    assert design.clock_amplitude("ss_cold", 0.45) == pytest.approx(0.225)
+    for corner, swing in design.CLOCK_SWING.items():
+        assert design.clock_amplitude(corner) == pytest.approx(swing / 2)
+        assert swing <= design.CLOCK_LIMIT
+
+
+def test_heavy_load_slows_the_step():
+    light = design.step_delay(design.Core("ss_cold", 0.35, design.LIGHT_CAPACITANCE))
+    heavy = design.step_delay(design.Core("ss_cold", 0.35, design.HEAVY_CAPACITANCE))
+    assert light < heavy < 2 * design.STEP_LIMIT
 
 
 # bias and output
@@ -218,7 +228,8 @@ def test_script_output():
                             timeout=60, check=True)
     values = dict(line.split(" = ", 1) for line in result.stdout.splitlines())
     for name in ("r", "rc", "rbl", "ra", "tail", "tsc_tt", "tsc_ff_cold", "ts_1g0_tt",
-                 "ts_1g0_ff_cold", "holding_gain_tt", "r_range", "settle_nb_tw"):
+                 "ts_1g0_ff_cold", "holding_gain_tt", "r_range", "settle_nb_tw",
+                 "drain_capacitance_light", "drain_capacitance_heavy", "step_delay_2g0_ss_cold"):
         assert name in values
     for corner in design.FAST_CORNERS:
         tsc = float(values[f"tsc_{corner}"].split()[0])
@@ -237,6 +248,9 @@ tail_id = 1.000000e-03
 t5_vds = 2.600000e-01
 t5_vdsat = 1.400000e-01
 t5_id = 5.000000e-04
+latch_tail_vds = 2.400000e-01
+latch_tail_vdsat = 2.100000e-01
+latch_tail_id = 5.000000e-04
 """
 
 
@@ -251,6 +265,7 @@ def test_stack_margin_against_vdsat_and_headroom():
     rows = {device: (vds, needed, margin) for device, vds, needed, margin in design.stack_rows(values)}
     assert rows["tail"] == pytest.approx((0.23, 0.20, 0.03))
     assert rows["t5"] == pytest.approx((0.26, 0.19, 0.07))
+    assert rows["latch_tail"] == pytest.approx((0.24, 0.26, -0.02))
     short = dict(values, tail_vds=0.15)
     tail = [row for row in design.stack_rows(short) if row[0] == "tail"][0]
     assert tail[3] == pytest.approx(-0.05)

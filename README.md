@@ -55,7 +55,8 @@ by the period jitter that the seeded noise sources of the benches cause, up to 7
 | div_2g5_slow (stretch) | 3.99 to 4.01 | 3.9892 | div | ss_cold | schematic | missed |
 | model_sens_1g0 (stretch) | at most 100 mV | none | model | tt | model | not built |
 
-The core is not drawn yet, so every row runs on the schematic and none on an extracted core.
+These figures were taken before the core was drawn. Every bench of `signoff/prescaler.toml` now
+simulates the extracted core (see Drawn core), and the other blocks stay schematic.
 `signoff/pending` lists each row and part that is not met or not built, and the run prints it.
 
 The division bench also prints the differential clock at the core (0.50 Vppd at ff_hot to 0.68 Vppd at
@@ -64,18 +65,32 @@ to settle within 2 % (5.1 to 5.8 ns).
 
 ## Design notes
 
+The input buffer has two stages. The first is AC-coupled through 0.3 pF MIM capacitors into a wide lvt
+pair with 850 ohm loads and no shared resistor, self-biased from its own output common mode, for a
+gain of about 3.8 at tt. The second is DC-coupled, with 378 ohm loads under a shared 411 ohm
+resistor, so it limits, and the shared resistor puts the clock's common mode at 1.08 V at ss_cold
+(core stack table), where the core's tail needs it. The clock at the core is 0.60 to 0.72 Vppd from
+200 mVppd and 0.45 to 0.63 Vppd from 100 mVppd at 1.0 GHz over the corners (division bench,
+clock_swing_vppd).
+
 The core's coupling ratio is r = 0.35 (Rbl = 1.3 kohm, Ra = 0.7 kohm, Rc = 2.0 kohm, 1.0 mA tail).
 The paper's bipolar value of 0.75 does not hold the state with MOS pairs, because the holding pair's
-gain (1 - r) gm Rc falls below one. The core's analysis in design/ models the ladder and the switching of
-the paper's fig. 10 and 11 and picks the largest r whose critical switching time is at least twice
-the clock's switching time at 1.0 GHz at both fast corners. ff_hot, not ff_cold, is the core's worst
-corner. The wave's mean sits about 0.5 V under vdd, deeper than the 0.2 V of the first plan, and the
-conducting device reaches the edge of triode at ss_hot.
+gain (1 - r) gm Rc falls below one. The core's analysis in design/ models the ladder and the switching
+of the paper's fig. 10 and 11 with a sine clock of the measured swing, loads each drain with its own
+14 fF, 20 fF of extracted wiring and the master-slave divider's summing capacitor (13 fF while the two
+summed phases move together, 62 fF while they move apart), and tabulates the clock path's stack at
+ss_cold and 1.62 V against Vdsat + 50 mV. Its criterion (critical switching time at least twice the
+clock's switching time at 1.0 GHz at both fast corners) now picks r = 0.30, as its sine clock switches
+for a whole half period at ff_hot; the drawn core keeps 0.35, for the reasons in the failure notes.
+At ss_cold the tail keeps 0.199 V and T5 0.223 V against 0.200 and 0.192 V, and the tail carries
+0.80 mA there.
 
-Each latch of the master-slave divider is clocked by two half pairs on (i1, i3) and (i2, i4). One of
-them is balanced in every step, so a latch never sees more than 75 % of its clocked current on one
-side. A standing keeper current of a quarter of the clocked current in each cross pair holds the
-latch through this.
+The master-slave divider forms (i1 + i2) and (i3 + i4) on two summing nodes through 62 fF MIM
+capacitors, and each latch has one clocked pair on them, so each latch output moves once a half
+period. The summing nodes are biased through 36 kohm from a clock bias derived from vss: an lvt diode,
+a copy of the clocked device, on a copy of the latch tail, plus a resistor lift. Each hold device is
+twice as wide as its track device, so a latch holds through the clock crossing. The division bench
+prints the summed clock at the end of its half periods as latch_clock_end_vppd.
 
 The converter's inverters are each biased by two equal resistors, one from their own output and one
 from the other stage's output, so their self-bias loops split into a common-mode and a differential
@@ -84,17 +99,42 @@ stays below one over frequency cannot ring and is reported as 180 degrees. That 
 converter's differential loop and for the buffer's common-mode loop, whose output level is fixed by
 its tail current.
 
-The design failures met on the way, each with its cause and fix, and the review of the plan with the
-test that covers each finding are kept in doc/.
+The design failures met on the way, each with its cause and fix, and the reviews of the plan with the
+test or run that covers each finding are kept in doc/, with the records of the sensitivity sweep, the
+mismatch samples and the crossed corners.
+
+## Drawn core
+
+presc_twdiv is drawn by `layout/presc_twdiv.tcl` in Magic from the kit's device generators, and
+`make layout` writes `build/layout/presc_twdiv.gds`. T1 to T4 are split into two units each and
+placed ABCD over DCBA about a common centroid, with a dummy at each end of both rows. T5 and T6 are
+placed ABBA with end dummies, and the tail sits beside its diode with a dummy at each end. The twelve
+poly resistors form one array of two mirrored rows, phases 1 and 2 above the pairs and phases 3 and 4
+below, each row with a dummy at both ends. Every ring connection crosses the whole bundle of ring
+tracks, so the eight ring nets carry equal lengths of wire. A grounded track separates b1 from b3,
+the only neighbouring ring nets in antiphase. vss alone taps the substrate, through a ring around
+the cell and a tap row between each group of devices.
+
+Ra is drawn 4.89 um long against the 4.886 um of the design, because the generator and Magic's
+extraction give resistor lengths in steps of 0.01 um. The schematic carries the drawn value. The schematic has no wire loads, because the
+extracted netlist carries them.
+
+`signoff/presc_twdiv.toml` checks the core alone with Magic and KLayout DRC, netgen LVS and Magic's
+capacitance extraction, and runs the core bench on the extracted netlist. Its planted fault lands
+the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
 
 ## Commands
 
-    make sim     # the chain at tt: division, duty cycle and supply current at 1.0 to 2.5 GHz
-    make test    # unit tests, then signoff run on every configuration in signoff/
+    make sim          # the chain at tt: division, duty cycle and supply current at 1.0 to 2.5 GHz
+    make layout       # the core's GDS from its Magic script, under build/
+    make test         # unit tests, then signoff run on every configuration in signoff/
+    make design       # the core's analysis
+    make sensitivity  # least dividing input over 1.0 to 2.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
+    make mismatch     # 30 mismatch samples at 1.0 and 2.0 GHz, tt (doc/mismatch.md)
+    make crossings    # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
 
-`.ci/run` runs `make test` on a fresh clone. It took 5 minutes on 8 cores, of which the sign-off
-run took 4 minutes for the benches and 39 s for the planted fault. `make design` prints the core's
-analysis.
+The last three are records outside CI, each written by `meas/sweeps.py` from one `signoff sim` run;
+`JOBS=N` sets the cores they use. `.ci/run` runs `make test` on a fresh clone. CI_TIME
 
 ## Tools
 
@@ -103,7 +143,8 @@ analysis.
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | every bench, through signoff |
 | Python 3.11 with numpy, scipy and pytest | measurement module, core analysis and unit tests, installed by the Makefile in `.venv` |
-| SKY130 kit under `$PDK_ROOT` | device models and the sky130_fd_sc_hd inverter that drives pd in the benches |
+| SKY130 kit under `$PDK_ROOT` | device models, device generators, DRC decks and the sky130_fd_sc_hd inverter that drives pd in the benches |
+| Magic, netgen and KLayout | the core's layout, its DRC, LVS and extraction, through signoff |
 
 ## Layout of the repository
 
@@ -112,7 +153,8 @@ analysis.
 | cells/ | one subcircuit a block, and the top |
 | benches/ | div, wake, power_up and stability decks |
 | meas/ | measurement module, the benches' post script |
-| design/ | the core's analysis, its device fit decks and the noise sizing of the benches |
+| design/ | the core's analysis, its device fit decks, the noise sizing of the benches and the crossed corners' configuration |
+| layout/ | the core's Magic script |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | unit tests, and faults/ with the planted test bugs |
-| doc/ | design review table and failure notes |
+| doc/ | design review tables, failure notes, and the sensitivity, mismatch and crossing records |

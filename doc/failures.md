@@ -22,6 +22,25 @@ at ff_hot at 1.0 and 1.5 GHz with 100 mVppd, and r = 0.30 failed at ss_hot at 2.
 because the step became too slow. r = 0.35 divided at all five corners from 1.0 to 2.5 GHz at both
 100 and 200 mVppd and was kept.
 
+**The analysis picks r = 0.30 with the limited clock's swing.** With the clock swings of the two-stage
+buffer (0.60 to 0.72 Vppd from 200 mVppd at 1.0 GHz, div bench on the extracted core), the analysis
+gives r = 0.35 a tsc of 1.82 ts at ff_hot and picks r = 0.30 for its margin of 2. Its sine clock of
+0.60 Vppd never leaves the clocked pair's window at ff_hot, so ts is the whole half period, while the
+limited clock at the core crosses zero at about 4.2 V/ns against 2.1 V/ns for a sine of the same
+swing (probed in the div bench at tt, 1.0 GHz). On the schematic core r = 0.30 and 0.35 divided
+alike at ss_hot (worst periods 4.0041 and 4.0038 at 2.0 GHz, 3.9938 and 3.9960 at 2.5 GHz) and at
+ss_cold (4.0029 and 4.0030, 4.0059 and 4.0059), and with r = 0.35 the chain divides at ff_hot,
+1.0 GHz from 100 mVppd (4.0041, extracted core), so the drawn core keeps r = 0.35. With Ra drawn
+4.01 um long for r = 0.30 the layout script's gate taps no longer met the resistor pads, and LVS found
+10 resistors in place of 12; the script was not changed for it.
+
+**The extracted core does not divide at 2.5 GHz at ss_hot.** The stretch row div_2g5_slow reads
+5.9153 at ss_hot from 200 mVppd, and the core bench alone 0.4465 at 2.5 GHz (2.0045 at 2.0 GHz).
+The schematic core, which carries no wire loads, divides there (3.9960). The extracted core adds
+about 20 fF of wiring to each drain and gate node of the ring and 29 fF to each source node, which
+slows the step that the analysis puts at 115 ps at ss_hot with the summing load. Summing capacitors
+of 4.4 um (41 fF) in place of 5.4 um did not mend it (1.3405). The row stays missed.
+
 **Fault aim.** The planted exchange of Rbl and Ra gives r = 0.65, which stalls the core at tt at
 1.0 and 2.0 GHz in the same scratch deck.
 
@@ -70,6 +89,14 @@ fingers, and for nfet_01v8_lvt W = 4 um nf = 2 at the fast corners. Both were re
 **Coupling time constant.** The first gate resistor gave 2.76 ns at ss_hot because the replica and
 source resistances add to it. It was cut to 4.7 kohm (1.96 ns at ss_hot).
 
+**Slave fell back when the master switched.** With one clocked pair a latch and equal 12 um track
+and hold devices, the slave fell halfway back whenever the master switched, and out gave extra pulses
+(div, ff_hot, 1.0 GHz, vid 0.4, ratio 0.79). Each hold device is now twice as wide as its track
+device, so both latches hold through the clock crossing.
+
+**Model bin of lvt w = 6 um, nf = 2.** At ff_hot its model bin passes 44 % of the current of nf = 1,
+so the latch pairs use 8 um in 4 um fingers.
+
 ## Converter
 
 **Self-bias drifted within a half period.** With only its own feedback resistor and a 2 ns time
@@ -92,6 +119,28 @@ devices use 2 um fingers.
 injection. The bench splits the two loops into a common-mode and a differential loop and combines
 voltage and current injection.
 
+## Margin targets
+
+**Worst period at 2.0 GHz at the slow corners.** The target is a worst period within 3.995 to 4.005
+at every corner from 200 mVppd with the benches' seeded noise. The drawn design reads 4.0051 at
+ss_hot (period jitter 0.95 ps rms) and 4.0026 at ss_cold at 2.0 GHz in the division bench, and the
+power-up bench reads 4.0065 at ss_hot and 4.0054 at ss_cold; the specification's 3.99 to 4.01 holds.
+The deviation is the worst of 48 periods, about 2.5 times the rms jitter, which the core's step at
+the slow corners sets (core bench alone 0.77 ps at ss_hot). Three attempts, each on the extracted
+core at 2.0 GHz:
+
+| Attempt | ss_hot | ss_cold | Cost |
+|---|---|---|---|
+| summing capacitors 4.4 um (41 fF) in place of 5.4 um | 4.0050 | 4.0030 | less latch clock |
+| r = 0.30 (schematic core, against 4.0038 and 4.0030 for r = 0.35) | 4.0041 | 4.0029 | fails to draw (Travelling-wave core) |
+| core tail 96 um (1.2 mA at tt) | 4.0030 | 4.0050 | tail and T5 27 mV short of vdsat + 50 mV at ss_cold, idd 5.47 mA at ff_hot |
+| the same with Rc = 1.7 kohm | 3.9977 | 4.0049 | as above, tail 17 mV short |
+| the same with the limiter's shared resistor at 2.2 um | 4.0024 | 4.0049 | idd 4.80 mA at tt |
+
+More tail current shortens the step at ss_hot but moves the worst period to ss_cold, whose jitter rose
+from 0.57 to 0.90 ps in every variant. None brought both slow corners inside the target, so the
+drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0051.
+
 ## Benches
 
 **Mismatch seed after the header.** An `.option seed` placed after the corner header has no effect,
@@ -113,3 +162,7 @@ not a vector in the control block, so the enable measure found nothing. The supp
 **Stability bench missed its subcircuits.** The sign-off tool includes a cell file only for the cells a
 deck names, and the stability deck names only the inner stage subcircuits, so ngspice stopped on an
 unknown subcircuit. The deck now includes the converter and buffer files itself.
+
+**Crossings run refused.** The crossings record first ran the stability bench in the same call as the
+division and wake benches with a swept fin, and the sign-off tool refused the configuration because
+the stability deck never uses fin. The stability bench now runs in a call of its own.
