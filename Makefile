@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit signoff design layout sensitivity mismatch crossings clean
+.PHONY: all sim test unit signoff design layout picture sensitivity mismatch crossings clean
 
 all: test
 
@@ -27,6 +27,10 @@ layout:
 	@rm -f build/layout/presc_twdiv.gds
 	$(MAGIC) layout/presc_twdiv.tcl < /dev/null > build/layout/presc_twdiv.log 2>&1
 	@test -s build/layout/presc_twdiv.gds || { tail -n 20 build/layout/presc_twdiv.log; exit 1; }
+
+# the drawn core as a picture for the README, outside CI; KLayout draws it
+picture: layout
+	klayout -b -rd gds=build/layout/presc_twdiv.gds -rd png=doc/presc_twdiv_layout.png -r layout/picture.py
 
 # records outside CI, each from one signoff sim run on JOBS cores
 JOBS ?= $(shell nproc)

@@ -100,23 +100,16 @@ proc hwire {layer y x1 x2 wide} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc via1 {x y} {
-    patch m1 $x $y 0.32 0.32
-    patch m2 $x $y 0.32 0.32
-    patch via1 $x $y 0.26 0.26
+# a cut with its landing on the layer below and the one above
+proc cut {below above layer x y below_size above_size cut_size} {
+    patch $below $x $y $below_size $below_size
+    patch $above $x $y $above_size $above_size
+    patch $layer $x $y $cut_size $cut_size
 }
 
-proc via2 {x y} {
-    patch m2 $x $y 0.37 0.37
-    patch m3 $x $y 0.33 0.33
-    patch via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    patch m3 $x $y 0.38 0.38
-    patch m4 $x $y 0.34 0.34
-    patch via3 $x $y 0.32 0.32
-}
+proc via1 {x y} {cut m1 m2 via1 $x $y 0.32 0.32 0.26}
+proc via2 {x y} {cut m2 m3 via2 $x $y 0.37 0.33 0.28}
+proc via3 {x y} {cut m3 m4 via3 $x $y 0.38 0.34 0.32}
 
 # metal2 up to metal4
 proc via23 {x y} {

@@ -119,6 +119,12 @@ Ra is drawn 4.89 um long against the 4.886 um of the design, because the generat
 extraction give resistor lengths in steps of 0.01 um. The schematic carries the drawn value. The schematic has no wire loads, because the
 extracted netlist carries them.
 
+![presc_twdiv as drawn](doc/presc_twdiv_layout.png)
+
+The picture is written by `make picture` (layout/picture.py, with KLayout and the kit's layer
+colours) from the GDS of `make layout`: the Rc, Rbl and Ra array of phases 1 and 2 at the top, T1 to
+T4 about the ring bundle, the array of phases 3 and 4, then T5 and T6 and the tail at the bottom.
+
 `signoff/presc_twdiv.toml` checks the core alone with Magic and KLayout DRC, netgen LVS and Magic's
 capacitance extraction, and runs the core bench on the extracted netlist. Its planted fault lands
 the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
