@@ -141,6 +141,15 @@ More tail current shortens the step at ss_hot but moves the worst period to ss_c
 from 0.57 to 0.90 ps in every variant. None brought both slow corners inside the target, so the
 drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0051.
 
+**Least dividing input at 2.5 GHz, ss_hot.** The target is a least dividing input of at most
+100 mVppd at every point of the sensitivity sweep (`make sensitivity`, tt, ss_hot and ff_hot, 1.0 to
+2.5 GHz, extracted core, recorded in doc/sensitivity.csv). Eleven of the twelve points meet it: the
+least inputs are 25 to 75 mVppd at 1.0 and 1.5 GHz, 25 to 100 mVppd at 2.0 GHz and 100 mVppd at
+2.5 GHz at tt and ff_hot. At ss_hot and 2.5 GHz the chain does not divide at any input up to
+200 mVppd (ratio 5.9153 at 200 mVppd), because the extracted core's step is too slow there (see
+"The extracted core does not divide at 2.5 GHz at ss_hot" above). The target stays missed at that
+point, with no figure.
+
 ## Benches
 
 **Mismatch seed after the header.** An `.option seed` placed after the corner header has no effect,
