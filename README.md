@@ -33,35 +33,53 @@ between the blocks.
 
 ## Results
 
-Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh clone, on the schematic netlists with junction
-areas and wire estimates. The worst value over the corners of each row is given. Ratios differ from 4
-by the period jitter that the seeded noise sources of the benches cause, up to 7 ps at 1.0 GHz and
-4 ps at 2.0 GHz.
+Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
+clone. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
+as schematic netlists with junction areas and wire estimates. The worst value over the corners of
+each row is given. Ratios differ from 4 by the period jitter that the seeded noise sources of the
+benches cause, 0.40 to 0.97 ps rms over the corners at 200 mVppd.
 
 | Row | Limit | Figure | Bench | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 3.99 to 4.01 | 4.0037 | div | tt | schematic | met |
-| div_1g0 | 3.99 to 4.01 | 4.0071 | div | ff_cold | schematic | met |
-| div_1g5 | 3.99 to 4.01 | 3.9932 | div | ss_cold | schematic | met |
-| div_2g0 | 3.99 to 4.01 | 4.0080 | div | ss_cold | schematic | met |
-| duty | 45 to 55 % | 51.36 % | div | ff_hot | schematic | met |
-| idd | at most 7.5 mA | 3.67 mA | div | tt | schematic | met |
-| ipd | at most 2 uA | 0.25 uA | wake | ff_hot | schematic | met |
-| wake | at most 50 ns | 7.34 ns | wake | ss_cold | schematic | met |
-| mismatch | 3.99 to 4.01 | 4.0050 | div, 10 samples | tt | schematic | met |
-| startup | 3.99 to 4.01 | 3.9931 | power_up | ss_hot | schematic | met |
-| stability | at least 45 deg | 102.4 deg | stability | ss_cold | schematic | met |
+| function_tt | 3.99 to 4.01 | 4.0025 | div | tt | extracted core | met |
+| div_1g0 | 3.99 to 4.01 | 4.0018 | div | ss_cold | extracted core | met |
+| div_1g5 | 3.99 to 4.01 | 3.9969 | div | ss_hot | extracted core | met |
+| div_2g0 | 3.99 to 4.01 | 4.0052 | div | ss_hot | extracted core | met |
+| duty | 45 to 55 % | 51.10 % | div | ff_hot | extracted core | met |
+| idd | at most 7.5 mA | 4.60 mA | div | tt | extracted core | met |
+| ipd | at most 2 uA | 0.25 uA | wake | ff_hot | extracted core | met |
+| wake | at most 50 ns | 7.78 ns | wake | ss_cold | extracted core | met |
+| mismatch | 3.99 to 4.01 | 4.0028 | div, 10 samples | tt | extracted core | met |
+| startup | 3.99 to 4.01 | 4.0065 | power_up | ss_hot | extracted core | met |
+| stability | at least 45 deg | 102.4 deg | stability | ss_cold | extracted core | met |
 | model_agree | at most 20 % | none | model | tt | model | pending, the model is not built |
-| div_2g5_slow (stretch) | 3.99 to 4.01 | 3.9892 | div | ss_cold | schematic | missed |
+| div_2g5_slow (stretch) | 3.99 to 4.01 | 5.9153 | div | ss_hot | extracted core | missed (ss_cold 3.9932) |
 | model_sens_1g0 (stretch) | at most 100 mV | none | model | tt | model | not built |
 
-These figures were taken before the core was drawn. Every bench of `signoff/prescaler.toml` now
-simulates the extracted core (see Drawn core), and the other blocks stay schematic.
-`signoff/pending` lists each row and part that is not met or not built, and the run prints it.
+The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and LVS (20 devices,
+9 ports), extracts 197 fF of wiring, and its core bench reads core_div from 1.9974 to 2.0045 over the
+corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01). The planted ring tap fault is caught by LVS.
+The exchanged ladder planted against function_tt is not caught, because the chain still divides at
+tt at 2.0 GHz with it; the same patch planted against div_1g0 is. `signoff/pending` lists each row
+and part that is not met or not built, and the run prints it.
 
-The division bench also prints the differential clock at the core (0.50 Vppd at ff_hot to 0.68 Vppd at
-ss_cold with a 200 mVppd input at 1.0 GHz), and the wake bench prints the time for the last bias line
-to settle within 2 % (5.1 to 5.8 ns).
+The division bench also prints the differential clock at the core, 0.59 to 0.72 Vppd over the corners
+from 200 mVppd (clock_swing_vppd), the summed clock of the master-slave divider at the end of its half
+periods, 0.26 Vppd at ff_hot to 0.47 Vppd at ss_cold below 2.5 GHz (latch_clock_end_vppd), and the
+pin swing, 0.193 to 0.196 Vppd (input_vppd). The wake bench prints the time for the last bias line to
+settle within 2 %, 6.1 to 7.1 ns (t_bias_ns).
+
+Records outside CI, each named with its make target:
+
+| Record | Figure | Target | Status |
+|---|---|---|---|
+| worst period from 200 mVppd, every corner (CI run above) | 3.9969 to 4.0052 (div), 4.0065 (power_up, ss_hot) | 3.995 to 4.005 | missed at 2.0 GHz at ss_hot (div, power_up) and ss_cold (power_up), three attempts in doc/failures.md |
+| duty, every corner (CI run above) | 50.0 to 51.1 % | 47 to 53 % | met |
+| wake, every corner (CI run above) | 6.6 to 7.8 ns | at most 25 ns | met |
+| idd at tt, 2.0 GHz (CI run above) | 4.60 mA (5.27 mA at ff_hot) | at most 5 mA | met at tt, the specification's corner |
+| least dividing input (`make sensitivity`, doc/sensitivity.csv) | 25 to 100 mVppd at 11 of 12 points | at most 100 mVppd | missed at ss_hot, 2.5 GHz, where the chain does not divide |
+| mismatch, 30 samples at tt (`make mismatch`, doc/mismatch.md) | ratio worst 3.9980 at 1.0 GHz, 4.0044 at 2.0 GHz | | recorded |
+| crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9988 to 4.0053, phase margin at least 101.8 deg | | every case divides |
 
 ## Design notes
 
@@ -69,9 +87,9 @@ The input buffer has two stages. The first is AC-coupled through 0.3 pF MIM capa
 pair with 850 ohm loads and no shared resistor, self-biased from its own output common mode, for a
 gain of about 3.8 at tt. The second is DC-coupled, with 378 ohm loads under a shared 411 ohm
 resistor, so it limits, and the shared resistor puts the clock's common mode at 1.08 V at ss_cold
-(core stack table), where the core's tail needs it. The clock at the core is 0.60 to 0.72 Vppd from
-200 mVppd and 0.45 to 0.63 Vppd from 100 mVppd at 1.0 GHz over the corners (division bench,
-clock_swing_vppd).
+(core stack table), where the core's tail needs it. The clock at the core at 1.0 GHz is 0.60 to 0.72 Vppd
+from 200 mVppd over the five corners (CI run), and 0.45 (ff_hot), 0.57 (ss_hot) and 0.57 Vppd (tt)
+from 100 mVppd (`make sensitivity` run), against the target of 0.45 to 0.8 Vppd.
 
 The core's coupling ratio is r = 0.35 (Rbl = 1.3 kohm, Ra = 0.7 kohm, Rc = 2.0 kohm, 1.0 mA tail).
 The paper's bipolar value of 0.75 does not hold the state with MOS pairs, because the holding pair's

@@ -44,6 +44,15 @@ of 4.4 um (41 fF) in place of 5.4 um did not mend it (1.3405). The row stays mis
 **Fault aim.** The planted exchange of Rbl and Ra gives r = 0.65, which stalls the core at tt at
 1.0 and 2.0 GHz in the same scratch deck.
 
+**The exchanged ladder divides at 2.0 GHz behind the limiting buffer.** With the limited clock and
+the extracted core, the planted exchange of Rbl and Ra no longer fails function_tt, the row it was
+planted against: the fault's run in CI read 4.0029 at tt, 2.0 GHz. The division bench on a patched
+copy (signoff sim, 200 mVppd, every corner at 1.0, 1.5 and 2.0 GHz) read 0.93, 1.35 and 4.0029 at
+tt, 0.59, 0.87 and 1.16 at ff_hot, 0.67, 0.99 and 1.29 at ff_cold and 1.06 at ss_hot, 1.0 GHz, while
+ss_cold divided at all three and ss_hot at 1.5 and 2.0 GHz. The limited clock switches the core fast
+enough that r = 0.65 holds the wave at 2.0 GHz. The case against function_tt stays in as a listed
+miss in the pending list, and the same patch is planted a second time against div_1g0.
+
 ## Input buffer
 
 **Coupling time constant too long.** The first cut biased the gates through 10 kohm from a 10 kohm tap
@@ -122,10 +131,10 @@ voltage and current injection.
 ## Margin targets
 
 **Worst period at 2.0 GHz at the slow corners.** The target is a worst period within 3.995 to 4.005
-at every corner from 200 mVppd with the benches' seeded noise. The drawn design reads 4.0051 at
-ss_hot (period jitter 0.95 ps rms) and 4.0026 at ss_cold at 2.0 GHz in the division bench, and the
-power-up bench reads 4.0065 at ss_hot and 4.0054 at ss_cold; the specification's 3.99 to 4.01 holds.
-The deviation is the worst of 48 periods, about 2.5 times the rms jitter, which the core's step at
+at every corner from 200 mVppd with the benches' seeded noise. In the CI run of the drawn design the
+division bench reads 4.0052 at ss_hot (period jitter 0.97 ps rms) and 4.0027 at ss_cold at 2.0 GHz,
+and the power-up bench reads 4.0065 at ss_hot and 4.0055 at ss_cold; the specification's 3.99 to
+4.01 holds. The deviation is the worst of 48 periods, about 2.5 times the rms jitter, which the core's step at
 the slow corners sets (core bench alone 0.77 ps at ss_hot). Three attempts, each on the extracted
 core at 2.0 GHz:
 
@@ -139,7 +148,7 @@ core at 2.0 GHz:
 
 More tail current shortens the step at ss_hot but moves the worst period to ss_cold, whose jitter rose
 from 0.57 to 0.90 ps in every variant. None brought both slow corners inside the target, so the
-drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0051.
+drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0052.
 
 **Least dividing input at 2.5 GHz, ss_hot.** The target is a least dividing input of at most
 100 mVppd at every point of the sensitivity sweep (`make sensitivity`, tt, ss_hot and ff_hot, 1.0 to
