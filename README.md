@@ -158,7 +158,7 @@ the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
     make crossings    # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
 
 The last three are records outside CI, each written by `meas/sweeps.py` from one `signoff sim` run;
-`JOBS=N` sets the cores they use. `.ci/run` runs `make test` on a fresh clone. CI_TIME
+`JOBS=N` sets the cores they use. `.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 25 min 14 s.
 
 ## Tools
 
