@@ -52,8 +52,8 @@ xinp ckn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.18 nf=16 ad=6.96 as=7
 xinn ckp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.18 nf=16 ad=6.96 as=7.83 pd=4.64 ps=11.22
 
 * loads
-* 378 ohm limits the clock to 0.78 vppd at ss_hot from 400 mvppd and still gives 0.45 vppd at ff_hot
-* from 100 mvppd (div bench, 1.0 GHz, extracted core)
+* 378 ohm limits the clock to 0.78 Vppd at ss_hot from 400 mVppd and still gives 0.45 Vppd at ff_hot
+* from 100 mVppd (div bench, 1.0 GHz, extracted core)
 * the shared 411 ohm puts the clock common mode at 1.08 V at ss_cold for the core tail's headroom
 xrshared vdd top vss sky130_fd_pr__res_high_po_2p85 l=2.5
 xrloadp top ckp vss sky130_fd_pr__res_high_po_2p85 l=2.40

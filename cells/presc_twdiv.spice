@@ -8,7 +8,7 @@ xdiode nb_tw nb_tw vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.7
 xtail tail nb_tw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=5.8 ps=17.28
 
 * clocked pair
-* 12 um steers the whole tail at tt and 96 % at ff_hot with the clock of a 200 mvppd input at
+* 12 um steers the whole tail at tt and 96 % at ff_hot with the clock of a 200 mVppd input at
 * 1.0 GHz (twdiv_design.py)
 xt5 source13 ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
 xt6 source24 ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
@@ -31,7 +31,7 @@ xrc4 vdd i4 vss sky130_fd_pr__res_high_po_2p85 l=16.29
 * rbl 1.3 kohm and ra 0.7 kohm give r = 0.35. With the measured clock, twdiv_design.py finds tsc
 * 1.82 x ts at ff_hot (0.91 against 0.50 ns) and would take 0.30 for a margin of 2, but its sine
 * clock switches more slowly than the limited one, and the chain divides at ff_hot, 1.0 GHz from
-* 100 mVppd (div, extracted core, ratio 4.0041).
+* 100 mVppd (div, extracted core, ratio 4.0042 in the make sensitivity run).
 xrbl1 i1 b4 vss sky130_fd_pr__res_high_po_2p85 l=10.15
 xra1 b4 i2 vss sky130_fd_pr__res_high_po_2p85 l=4.89
 xrbl2 i2 b1 vss sky130_fd_pr__res_high_po_2p85 l=10.15

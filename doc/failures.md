@@ -30,9 +30,9 @@ limited clock at the core crosses zero at about 4.2 V/ns against 2.1 V/ns for a 
 swing (probed in the div bench at tt, 1.0 GHz). On the schematic core r = 0.30 and 0.35 divided
 alike at ss_hot (worst periods 4.0041 and 4.0038 at 2.0 GHz, 3.9938 and 3.9960 at 2.5 GHz) and at
 ss_cold (4.0029 and 4.0030, 4.0059 and 4.0059), and with r = 0.35 the chain divides at ff_hot,
-1.0 GHz from 100 mVppd (4.0041, extracted core), so the drawn core keeps r = 0.35. With Ra drawn
-4.01 um long for r = 0.30 the layout script's gate taps no longer met the resistor pads, and LVS found
-10 resistors in place of 12; the script was not changed for it.
+1.0 GHz from 100 mVppd (4.0042, extracted core, make sensitivity run), so the drawn core keeps
+r = 0.35. With Ra drawn 4.01 um long for r = 0.30 the layout script's gate taps no longer met the
+resistor pads, and LVS found 10 resistors in place of 12; the script was not changed for it.
 
 **The extracted core does not divide at 2.5 GHz at ss_hot.** The stretch row div_2g5_slow reads
 5.9153 at ss_hot from 200 mVppd, and the core bench alone 0.4465 at 2.5 GHz (2.0045 at 2.0 GHz).
@@ -134,8 +134,8 @@ voltage and current injection.
 at every corner from 200 mVppd with the benches' seeded noise. In the CI run of the drawn design the
 division bench reads 4.0052 at ss_hot (period jitter 0.97 ps rms) and 4.0027 at ss_cold at 2.0 GHz,
 and the power-up bench reads 4.0065 at ss_hot and 4.0055 at ss_cold; the specification's 3.99 to
-4.01 holds. The deviation is the worst of 48 periods, about 2.5 times the rms jitter, which the core's step at
-the slow corners sets (core bench alone 0.77 ps at ss_hot). Three attempts, each on the extracted
+4.01 holds. The deviation is the worst of 48 periods, about 2.5 times the rms jitter, which the
+core's step at the slow corners sets (core bench alone 0.77 ps at ss_hot). Three attempts, each on the extracted
 core at 2.0 GHz:
 
 | Attempt | ss_hot | ss_cold | Cost |
