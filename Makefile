@@ -6,7 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test unit signoff design layout picture sensitivity mismatch crossings clean
+.PHONY: all sim test unit signoff design layout picture sensitivity mismatch crossings records plots \
+	model-sensitivity model-fault clean
 
 all: test
 
@@ -28,9 +29,9 @@ layout:
 	$(MAGIC) layout/presc_twdiv.tcl < /dev/null > build/layout/presc_twdiv.log 2>&1
 	@test -s build/layout/presc_twdiv.gds || { tail -n 20 build/layout/presc_twdiv.log; exit 1; }
 
-# the drawn core as a picture for the README, outside CI; KLayout draws it
+# the drawn core as a picture for the README, outside CI, drawn by the klayout module of $PYTHON_EXE
 picture: layout
-	klayout -b -rd gds=build/layout/presc_twdiv.gds -rd png=doc/presc_twdiv_layout.png -r layout/picture.py
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" layout/picture.py build/layout/presc_twdiv.gds doc/presc_twdiv_layout.png
 
 # records outside CI, each from one signoff sim run on JOBS cores
 JOBS ?= $(shell nproc)
@@ -60,6 +61,38 @@ crossings: $(PYTHON) layout
 	$(PYTHON) meas/sweeps.py crossings build/crossings build/crossings-stability > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
+# waveforms for the datasheet's plots, from one signoff sim run at tt
+records: $(PYTHON) layout
+	@rm -rf build/records
+	signoff sim design/records.toml phases wake --corner tt --samples 0 -j 2 --at fin=2e9 --at vid=0.2 \
+		--out build/records
+	$(PYTHON) meas/records.py phases build/records --config design/records.toml > build/phases.csv
+	$(PYTHON) meas/records.py wake build/records --config design/records.toml > build/wake.csv
+	mv build/phases.csv doc/phases.csv
+	mv build/wake.csv doc/wake.csv
+
+# the datasheet's plots, drawn from the committed records in doc/ alone
+plots: $(PYTHON)
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) meas/plots.py
+
+# the model bench at tt, ss_hot and ff_hot for the datasheet's sensitivity plot
+model-sensitivity: $(PYTHON) layout
+	-signoff sim signoff/prescaler.toml model --corner tt,ss_hot,ff_hot -j 1 --out build/model-sensitivity
+	$(PYTHON) meas/sweeps.py model build/model-sensitivity > build/model_sensitivity.csv
+	mv build/model_sensitivity.csv doc/model_sensitivity.csv
+
+# the model bench at tt on a clone of the last commit with the planted input-buffer slip, set beside
+# the clean tt run of model-sensitivity; the bench exits non-zero there, so its status is ignored
+FAULT_COPY := build/fault-copy
+model-fault: $(PYTHON)
+	rm -rf $(FAULT_COPY)
+	git clone --quiet . $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/coupling_small.patch && $(MAKE) layout
+	-cd $(FAULT_COPY) && signoff sim signoff/prescaler.toml model --corner tt --out $(CURDIR)/build/model-fault
+	$(PYTHON) meas/sweeps.py fault build/model-sensitivity build/model-fault > build/model_fault.md
+	mv build/model_fault.md doc/model_fault.md
+
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
@@ -78,7 +111,9 @@ signoff: $(PYTHON) layout
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+# the unit tests run beside the sign-off runs, which take far longer
+test: $(PYTHON)
+	$(MAKE) --no-print-directory -j 2 unit signoff
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,8 @@
 prescaler division, whole chain with pd low
-.param fin=2e9 vid=0.2
+.param fin=2e9 vid=0.2 settle=40n periods=50
 .csparam fin={fin}
+.csparam settle={settle}
+.csparam periods={periods}
 .include $ROOT/cells/prescaler.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -34,7 +36,7 @@ inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.9u 0)
 .control
 set num_threads=1
 option numdgt=7
-let tstop = 40e-9 + 50 * 4 / fin
+let tstop = settle + periods * 4 / fin
 save v(out) i(vdd) v(inp) v(inn) v(xdut.ckp) v(xdut.ckn) v(xdut.xmsdiv.sum12) v(xdut.xmsdiv.sum34)
 tran 1p $&tstop 0 5p
 let clock = v(xdut.ckp) - v(xdut.ckn)
@@ -42,6 +44,6 @@ meas tran clock_swing_vppd pp clock from=20n to=40n
 echo "clock_swing_vppd = $&clock_swing_vppd"
 set wr_singlescale
 set wr_vecnames
-wrdata div.txt v(out) i(vdd) v(inp) v(inn) v(xdut.xmsdiv.sum12) v(xdut.xmsdiv.sum34)
+wrdata div.txt v(out) i(vdd) v(inp) v(inn) v(xdut.ckp) v(xdut.ckn) v(xdut.xmsdiv.sum12) v(xdut.xmsdiv.sum34)
 .endc
 .end

@@ -107,7 +107,7 @@ def high_fraction(time, values, level, start, stop):
 
 # figures
 
-def period_ratios(time, values, level, fin, settle):
+def period_ratios(time, values, level, fin, settle, count=PERIOD_COUNT):
     """Periods between rising crossings after settling, in input periods, with the rising
     crossings used and whether all of them were whole periods."""
     end = time[-1]
@@ -116,8 +116,8 @@ def period_ratios(time, values, level, fin, settle):
 
     rises = crossings(time, values, level, rising=True)
     rises = rises[rises >= settle]
-    if len(rises) > PERIOD_COUNT:
-        rises = rises[:PERIOD_COUNT + 1]
+    if len(rises) > count:
+        rises = rises[:count + 1]
         return np.diff(rises) * fin, rises, True
 
     print(f"only {max(len(rises) - 1, 0)} whole periods after settling", file=sys.stderr)

@@ -10,7 +10,7 @@ from pathlib import Path
 RATIO = 4
 BAND = 0.01
 FOLDER = re.compile(r"^(?P<corner>.+?)_fin_(?P<fin>[^_]+)_vid_(?P<vid>[^_]+)(?:_sample_(?P<sample>\d+))?$")
-FIGURE = re.compile(r"^\s*(?P<name>[a-z_]+)\s*=\s*(?P<value>\S+)\s*$")
+FIGURE = re.compile(r"^\s*(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$")
 
 
 class SweepError(Exception):
@@ -199,16 +199,85 @@ def crossings_table(division, wake, margins, source):
     return "\n".join(lines) + "\n"
 
 
+# model
+
+MODEL_POINTS = ("1g0", "1g5", "2g0", "2g5")
+MODEL_COLUMNS = (("least_mvppd", "sens_{}_mv"), ("gain", "gain_{}"), ("clock_limit_vppd", "clock_limit_{}_vppd"),
+                 ("least_clock_vppd", "least_clock_{}_vppd"))
+
+
+def read_model_runs(folder):
+    """Figures of the model bench by corner, from each corner's command.log."""
+    base = Path(folder) / "spec" / "model"
+    if not base.is_dir():
+        raise SweepError(f"{base} does not exist")
+    runs = {}
+    for path in sorted(base.iterdir()):
+        log = path / "command.log"
+        if not path.is_dir() or not log.exists():
+            raise SweepError(f"{path} has no command.log")
+        figures, _ = read_figures(log)
+        if "free_ghz" not in figures:
+            raise SweepError(f"{log} holds no model parameters")
+        runs[path.name] = figures
+    if not runs:
+        raise SweepError(f"{base} holds no runs")
+    return runs
+
+
+def model_csv(runs, source):
+    buffer = io.StringIO()
+    buffer.write(f"# written by meas/sweeps.py model from the signoff sim runs of the model bench in {source}\n")
+    buffer.write("# least_mvppd is the model's least dividing input, empty where it does not divide up to 2 Vppd\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["corner", "fin_ghz"] + [column for column, _ in MODEL_COLUMNS] + ["free_ghz", "wake_ns"])
+    for corner, figures in runs.items():
+        for point in MODEL_POINTS:
+            values = []
+            for _, name in MODEL_COLUMNS:
+                value = figures.get(name.format(point))
+                values.append("" if value is None else f"{value:.5g}")
+            writer.writerow([corner, point.replace("g", ".")] + values
+                            + [f"{figures['free_ghz']:.5g}", f"{figures['wake_delay_ns']:.4g}"])
+    return buffer.getvalue()
+
+
+def fault_table(clean, patched, sources, corner="tt"):
+    if corner not in clean or corner not in patched:
+        raise SweepError(f"both runs must hold the model bench at {corner}")
+    clean_figures = clean[corner]
+    patched_figures = patched[corner]
+    names = sorted(set(clean_figures) | set(patched_figures))
+    lines = [f"<!-- written by meas/sweeps.py fault from the model bench runs at {corner} in {sources} -->", "",
+             "| Figure | Clean | Coupling capacitors at 1 x 1 um |", "|---|---|---|"]
+    for name in names:
+        before = clean_figures.get(name)
+        after = patched_figures.get(name)
+        lines.append(f"| {name} | {'none' if before is None else f'{before:g}'} | "
+                     f"{'none' if after is None else f'{after:g}'} |")
+    return "\n".join(lines) + "\n"
+
+
 # command line
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="records of the division sweeps")
-    parser.add_argument("record", choices=["sensitivity", "mismatch", "crossings"])
+    parser.add_argument("record", choices=["sensitivity", "mismatch", "crossings", "model", "fault"])
     parser.add_argument("folder", help="the --out folder of signoff sim")
     parser.add_argument("stability", nargs="?",
-                        help="crossings only: the --out folder of the stability run, if not the same")
+                        help="crossings: the --out folder of the stability run, if not the same; "
+                             "fault: the --out folder of the model bench on the patched copy")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.record == "model":
+            sys.stdout.write(model_csv(read_model_runs(arguments.folder), arguments.folder))
+            return 0
+        if arguments.record == "fault":
+            if not arguments.stability:
+                raise SweepError("fault needs the clean and the patched run folders")
+            sys.stdout.write(fault_table(read_model_runs(arguments.folder), read_model_runs(arguments.stability),
+                                         f"{arguments.folder} and {arguments.stability}"))
+            return 0
         runs = read_runs(arguments.folder, "div")
         if arguments.record == "crossings":
             table = crossings_table(runs, read_runs(arguments.folder, "wake"),

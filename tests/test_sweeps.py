@@ -168,3 +168,58 @@ def test_crossings_with_the_stability_run_apart(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "crossings", str(division)],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "values.csv" in result.stderr
+
+
+# model
+
+MODEL_LOG = """gain_1g0 = 7.78
+clock_limit_1g0_vppd = 0.829
+least_clock_1g0_vppd = 0.164
+gain_1g5 = 7.30
+clock_limit_1g5_vppd = 0.828
+least_clock_1g5_vppd = 0.019
+gain_2g0 = 6.60
+clock_limit_2g0_vppd = 0.824
+least_clock_2g0_vppd = 0.196
+gain_2g5 = 5.89
+clock_limit_2g5_vppd = 0.815
+free_ghz = 0.7465
+wake_delay_ns = 6.6
+sens_1g0_mv = 21.96
+sens_1g5_mv = 2.693
+sens_2g0_mv = 31.4
+the model does not divide at 2.5 GHz up to 2000 mVppd
+agree_pct = 13.55
+"""
+
+
+def write_model_run(base, corner, text):
+    folder = base / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_model_record_lists_every_point(tmp_path):
+    write_model_run(tmp_path, "tt", MODEL_LOG)
+    lines = sweeps.model_csv(sweeps.read_model_runs(tmp_path), "runs").splitlines()
+    assert lines[2] == "corner,fin_ghz,least_mvppd,gain,clock_limit_vppd,least_clock_vppd,free_ghz,wake_ns"
+    assert lines[3] == "tt,1.0,21.96,7.78,0.829,0.164,0.7465,6.6"
+    assert lines[6] == "tt,2.5,,5.89,0.815,,0.7465,6.6"
+
+
+def test_model_record_fails_without_parameters(tmp_path):
+    write_model_run(tmp_path, "tt", "the command of bench model exited with 1\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_model_runs(tmp_path)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.read_model_runs(tmp_path / "missing")
+
+
+def test_fault_table_sets_the_runs_side_by_side(tmp_path):
+    write_model_run(tmp_path / "clean", "tt", MODEL_LOG)
+    write_model_run(tmp_path / "patched", "tt", MODEL_LOG.replace("gain_1g0 = 7.78", "gain_1g0 = 0.21")
+                    .replace("agree_pct = 13.55\n", ""))
+    table = sweeps.fault_table(sweeps.read_model_runs(tmp_path / "clean"),
+                               sweeps.read_model_runs(tmp_path / "patched"), "runs")
+    assert "| gain_1g0 | 7.78 | 0.21 |" in table
+    assert "| agree_pct | 13.55 | none |" in table

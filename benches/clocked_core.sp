@@ -1,0 +1,67 @@
+prescaler core with its master-slave divider and converter, clocked through the buffer's output resistance
+.param fin=1.5e9 clock=0.1 common=1.26 settle=10n periods=18
+.csparam fin={fin}
+.csparam settle={settle}
+.csparam periods={periods}
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+ibias bench ibias 100u
+
+* clock source, the limiter's Thevenin equivalent
+* The common mode sees the shared 411 ohm and half of a 378 ohm load, each side the whole load, and
+* clock is the open-circuit swing in Vppd.
+vcommon common 0 {common}
+xrshared common top 0 sky130_fd_pr__res_high_po_2p85 l=2.5
+vclockp sourcep top dc 0 sin(0 {clock/4} {fin})
+vclockn sourcen top dc 0 sin(0 {-clock/4} {fin})
+xrloadp sourcep ckp 0 sky130_fd_pr__res_high_po_2p85 l=2.40
+xrloadn sourcen ckn 0 sky130_fd_pr__res_high_po_2p85 l=2.40
+
+* power-down held low through a kit inverter
+vpdin pdin 0 {vdd}
+xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
+
+* the chain without its buffer, which stays in place with grounded pins as a load on nb_in
+xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias
+xinbuf vdd 0 0 0 nb_in idlep idlen presc_inbuf
+xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv
+xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv
+xcml2cmos vdd 0 op on pd pdb out presc_cml2cmos
+cload out 0 20f
+
+* wire estimates of the top
+cwire_nb_in nb_in 0 15f
+cwire_nb_tw nb_tw 0 15f
+cwire_nb_ms nb_ms 0 20f
+cwire_pdb pdb 0 20f
+cwire_pd pd 0 20f
+cwire_ckp ckp 0 6f
+cwire_ckn ckn 0 6f
+cwire_i1 i1 0 8f
+cwire_i2 i2 0 8f
+cwire_i3 i3 0 8f
+cwire_i4 i4 0 8f
+cwire_op op 0 5f
+cwire_on on 0 5f
+cwire_out out 0 5f
+
+* seeded noise, sized as in the division bench
+inoise13 i1 i3 dc 0 trrandom(2 5p 0 4.5u 0)
+inoise24 i2 i4 dc 0 trrandom(2 5p 0 4.5u 0)
+inoisemaster xmsdiv.mp xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
+inoiseslave op on dc 0 trrandom(2 5p 0 2.9u 0)
+
+.control
+set num_threads=1
+option numdgt=7
+let tstop = settle + periods * 4 / fin
+save v(out) v(ckp) v(ckn)
+tran 1p $&tstop 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata clocked_core.txt v(out) v(ckp) v(ckn)
+.endc
+.end

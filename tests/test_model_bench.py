@@ -1,0 +1,230 @@
+import importlib.util
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+SCRIPT = ROOT / "meas" / "model.py"
+specification = importlib.util.spec_from_file_location("prescaler_model_bench", SCRIPT)
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+FIN = 1.5e9
+VDD = 1.8
+
+
+def square(time, period, offset=0.0):
+    phase = ((time - offset) / period) % 1.0
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+# fundamental
+
+def test_fundamental_reads_the_component_at_fin():
+    time = np.linspace(0, 20e-9, 40001)
+    values = 0.9 + 0.15 * np.sin(2 * np.pi * FIN * time + 0.4) + 0.05 * np.sin(2 * np.pi * 0.5 * FIN * time)
+    values += 0.03 * np.sin(2 * np.pi * 2 * FIN * time)
+    assert bench.fundamental_vppd(time, values, FIN, 5e-9) == pytest.approx(0.30, rel=2e-3)
+
+
+def test_fundamental_needs_two_periods():
+    time = np.linspace(0, 2e-9, 201)
+    with pytest.raises(bench.waveforms.MeasurementError):
+        bench.fundamental_vppd(time, np.sin(2 * np.pi * FIN * time), FIN, 1e-9)
+
+
+# buffer
+
+def test_clock_limit_inverts_the_tanh():
+    gain, limit, driven = 8.0, 0.7, 0.4
+    clock = limit * math.tanh(gain * driven / limit)
+    assert bench.clock_limit(gain, driven, clock) == pytest.approx(limit, rel=1e-6)
+
+
+def test_clock_limit_rejects_a_clock_above_the_linear_one():
+    with pytest.raises(bench.waveforms.MeasurementError):
+        bench.clock_limit(8.0, 0.1, 0.9)
+
+
+def test_clock_limit_of_a_linear_buffer_keeps_the_tanh_linear():
+    limit = bench.clock_limit(0.2, 0.4, 0.08)
+    assert limit == pytest.approx(8.0)
+    assert limit * math.tanh(0.08 / limit) == pytest.approx(0.08, rel=1e-4)
+
+
+def test_buffer_parameters():
+    small = {"input_vppd": 0.0097, "clock_vppd": 0.0776, "common_v": 1.26, "vid": 0.01}
+    limit = 0.68
+    large = {"input_vppd": 0.39, "clock_vppd": limit * math.tanh(8.0 * 0.39 / limit), "common_v": 1.2, "vid": 0.4}
+    parameters = bench.buffer_parameters(small, large)
+    assert parameters["input_gain"] == pytest.approx(8.0)
+    assert parameters["clock_limit_vppd"] == pytest.approx(limit, rel=1e-6)
+    assert parameters["input_fraction"] == pytest.approx(0.97)
+    assert parameters["common_v"] == 1.26
+
+
+# search
+
+def run_search(search, threshold, broken=()):
+    while not search.done():
+        for amplitude in search.next_points():
+            search.record(amplitude, amplitude >= threshold and amplitude not in broken)
+    return search.least()
+
+
+def test_search_finds_a_known_threshold_to_its_resolution():
+    least, bottom = run_search(bench.Search(0.001, 0.25, 0.05, 2), 0.0123)
+    assert not bottom
+    assert 0.0123 <= least <= 0.0123 * 1.05
+
+
+def test_search_rounds_and_points():
+    search = bench.Search(0.001, 0.25, 0.05, 2)
+    rounds = 0
+    while not search.done():
+        points = search.next_points()
+        assert 1 <= len(points) <= 2
+        for amplitude in points:
+            search.record(amplitude, amplitude >= 0.05)
+        rounds += 1
+    assert rounds <= 6
+
+
+def test_search_reports_inf_when_the_top_fails():
+    assert run_search(bench.Search(0.001, 0.25, 0.05, 2), 0.3) == (math.inf, False)
+
+
+def test_search_reports_a_bound_when_the_bottom_divides():
+    assert run_search(bench.Search(0.001, 0.25, 0.05, 2), 0.0005) == (0.001, True)
+
+
+def test_search_takes_the_lowest_unbroken_run():
+    search = bench.Search(0.001, 0.25, 0.05, 2)
+    search.record(0.01, True)
+    search.record(0.02, False)
+    search.record(0.05, True)
+    assert search.bracket() == (0.02, 0.05)
+
+
+def test_search_refuses_an_empty_range():
+    with pytest.raises(ValueError):
+        bench.Search(0.25, 0.001, 0.05, 2)
+
+
+# judging
+
+def test_divides_on_exact_periods():
+    time = np.linspace(0, 60e-9, 120001)
+    good, frequency = bench.divides(time, square(time, 4 / FIN, 0.3e-9), FIN, VDD, bench.SEARCH_SETTLE)
+    assert good
+    assert frequency == pytest.approx(FIN / 4, rel=1e-3)
+
+
+def test_divides_fails_on_a_period_off_by_two_percent():
+    time = np.linspace(0, 60e-9, 120001)
+    good, frequency = bench.divides(time, square(time, 1.02 * 4 / FIN), FIN, VDD, bench.SEARCH_SETTLE)
+    assert not good
+    assert frequency == pytest.approx(FIN / 4 / 1.02, rel=1e-3)
+
+
+def test_divides_fails_on_too_few_periods():
+    time = np.linspace(0, 20e-9, 40001)
+    assert not bench.divides(time, square(time, 4 / FIN), FIN, VDD, bench.SEARCH_SETTLE)[0]
+
+
+def test_edges_divide():
+    rises = 1e-9 + np.arange(30) * 4 / FIN
+    assert bench.edges_divide(rises, FIN, 2e-9)
+    slipped = rises.copy()
+    slipped[10:] += 0.02 / FIN
+    assert not bench.edges_divide(slipped, FIN, 2e-9)
+    assert not bench.edges_divide(rises[:10], FIN, 2e-9)
+
+
+# agreement
+
+def test_agreement_is_a_percentage_in_both_orders():
+    assert bench.agreement(0.12, (0.10, False)) == pytest.approx(20.0)
+    assert bench.agreement(0.08, (0.10, False)) == pytest.approx(20.0)
+    assert bench.agreement(0.10, (0.12, False)) == pytest.approx(100 / 6)
+
+
+def test_agreement_needs_a_transistor_figure():
+    with pytest.raises(bench.RunError):
+        bench.agreement(0.01, (math.inf, False))
+    with pytest.raises(bench.RunError):
+        bench.agreement(0.01, (0.001, True))
+    with pytest.raises(bench.RunError):
+        bench.agreement(math.inf, (0.01, False))
+
+
+# decks and runs
+
+def test_compose_sets_parameters_and_paths(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param fin=2e9 vid=0.2 settle=40n\n.include $ROOT/cells/top.spice\n.end\n")
+    text = bench.compose(deck, {"fin": 1.5e9, "settle": 1e-8}, "header.spice", "cells.spice", "/root", "/kit")
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include header.spice", ".include cells.spice"]
+    assert ".param fin=1500000000.0 vid=0.2 settle=1e-08" in lines
+    assert ".include /root/cells/top.spice" in lines
+
+
+def test_compose_refuses_an_unknown_parameter(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param fin=2e9\n.end\n")
+    with pytest.raises(bench.RunError):
+        bench.compose(deck, {"clock": 0.1}, "h", "n", "/root", "/kit")
+
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def run_with(tmp_path, monkeypatch, body):
+    tools = tmp_path / "tools"
+    tools.mkdir(exist_ok=True)
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tools, body)}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param fin=2e9\n.end\n")
+    environment = {"header": "h", "netlist": "n", "root": "/root", "kit": "/kit"}
+    return bench.run_deck(deck, {"fin": 1.5e9}, tmp_path / "run", "out.txt", ["time", "v(out)"], environment)
+
+
+def test_run_deck_reads_the_record(tmp_path, monkeypatch):
+    record = run_with(tmp_path, monkeypatch, "printf 'time v(out)\\n0 0\\n1e-9 1.8\\n' > out.txt\n")
+    assert list(record["v(out)"]) == [0.0, 1.8]
+
+
+def test_run_deck_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    with pytest.raises(bench.RunError):
+        run_with(tmp_path, monkeypatch, "printf 'time v(out)\\n0 zero\\n1e-9 1.8\\n' > out.txt\n")
+
+
+def test_run_deck_fails_on_a_missing_record(tmp_path, monkeypatch):
+    with pytest.raises(bench.RunError):
+        run_with(tmp_path, monkeypatch, "true\n")
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    with pytest.raises(bench.RunError):
+        run_with(tmp_path, monkeypatch, "echo 'Error: no such vector'\nprintf 'time v(out)\\n0 0\\n1 1\\n' > out.txt\n")
+
+
+def test_run_deck_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.RunError):
+        run_with(tmp_path, monkeypatch, "printf 'time v(out)\\n0 0\\n1 1\\n' > out.txt\nexit 3\n")
+
+
+def test_environment_needs_the_signoff_variables():
+    with pytest.raises(bench.RunError):
+        bench.environment_from({"SIGNOFF_DIR": "/tmp"})
