@@ -96,13 +96,23 @@ model-fault: $(PYTHON)
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# The chain's configuration runs first. Its planted faults leave most cores idle, so the other
+# configurations start once build/signoff/prescaler/faults appears, or once the chain's run ends.
+MAIN_CONFIG := signoff/prescaler.toml
 signoff: $(PYTHON) layout
 	@mkdir -p build
+	@rm -rf build/signoff/prescaler
 	@status=0; \
+	signoff run $(MAIN_CONFIG) > build/prescaler.signoff.log 2>&1 & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/prescaler/faults ]; do sleep 2; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	done; \
+	wait $$main; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
-		verdict=$$(tail -n 1 build/$$name.signoff.log); \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		cat $$log; \
+		verdict=$$(tail -n 1 $$log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 			*) echo "$$config: $$verdict"; status=1 ;; \

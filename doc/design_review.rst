@@ -47,8 +47,8 @@ does yet.
      - The buffer gain targets of 5 and 4 cannot be met at 2 GHz.
      - costs margin
      - Targets of 3 at tt and 2.5 at ss_hot.
-     - clock_swing_vppd printed by the div bench; the sensitivity curve and model_agree are not built
-       yet and stand in the pending list
+     - clock_swing_vppd printed by the div bench, the gains that the model bench prints, the
+       sensitivity records (make sensitivity, make model-sensitivity) and model_agree
    * - R7
      - ratio as a mean over 32 periods passes periods that alternate between 3.5 and 4.5.
      - minor
@@ -82,7 +82,8 @@ does yet.
      - agree_pct as a fraction against 20 % passes any ratio up to 21.
      - minor
      - agree_pct = 100 x abs(model/transistor - 1).
-     - not built yet, the model stands in the pending list
+     - the agreement's unit test (120 mV against 100 mV gives 20.0, in both orders), model_agree at
+       tt; the buffer fault is coupling_small against div_2g0 (S8)
    * - R13
      - A 1 ps step lifts CI from about 25 to about 60 minutes.
      - minor
@@ -103,8 +104,8 @@ Second review
 -------------
 
 The second review of the plan (Design review, second review) found the faults below once the first
-chain divided in CI. Each was fixed in the plan and then in the circuits, except S8, which comes with
-the model.
+chain divided in CI. Each was fixed in the plan and then in the circuits. S8 was settled with the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -168,4 +169,6 @@ the model.
        the core's free-running threshold once the buffer limits.
      - minor (fault may not trip)
      - The buffer fault is chosen beyond the limiting margin from the recorded sensitivity.
-     - not built yet, the buffer fault comes with the model and stands in the pending list
+     - the fault coupling_small (coupling capacitors drawn at 1 x 1 um) against div_2g0, which
+       reads 2.04 (ff_hot) to 6.59 (ss_hot) with it, and the model bench on a patched copy
+       (make model-fault, doc/model_fault.md)

@@ -439,6 +439,15 @@ class WakeRun(Owner):
 
 # model
 
+def least_clock(core, buffer):
+    """The least dividing clock of a point. Where the core does not divide up to the buffer's limit,
+    one resolution step above the limit stands in, which the tanh never reaches and which
+    interpolates smoothly towards the neighbouring points."""
+    if core["least_clock_vppd"] != math.inf:
+        return core["least_clock_vppd"]
+    return (1 + CORE_RESOLUTION) * buffer["clock_limit_vppd"]
+
+
 def model_parameters(results):
     buffer = [results["buffer"][fin] for fin in FREQUENCIES]
     core = [results["core"][fin] for fin in FREQUENCIES]
@@ -446,7 +455,7 @@ def model_parameters(results):
         "frequency_hz": list(FREQUENCIES),
         "input_gain": [point["input_gain"] for point in buffer],
         "clock_limit_vppd": [point["clock_limit_vppd"] for point in buffer],
-        "least_clock_vppd": [point["least_clock_vppd"] for point in core],
+        "least_clock_vppd": [least_clock(point, gain) for point, gain in zip(core, buffer)],
         "free_frequency_hz": [results["free_frequency_hz"]] * len(FREQUENCIES),
         "wake_delay_s": results["wake_delay_s"],
     }
@@ -497,6 +506,7 @@ def report(results, model, out=sys.stdout):
         name = label(fin)
         buffer = results["buffer"][fin]
         core = results["core"][fin]
+        print(f"input_fraction_{name} = {buffer['input_fraction']:.4f}", file=out)
         print(f"gain_{name} = {buffer['input_gain']:.4f}", file=out)
         print(f"clock_limit_{name}_vppd = {buffer['clock_limit_vppd']:.4f}", file=out)
         if core["least_clock_vppd"] == math.inf:

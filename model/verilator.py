@@ -19,21 +19,15 @@ TABLES = {
     "free_frequency_hz": "FREE_FREQUENCY",
 }
 WAKE_DELAY = "wake_delay_s"
-# A least clock of inf marks a point where the core never divides. It is written as this swing, far
-# above any clock that the tanh limit lets through, so the model's comparison stays finite and
-# false, also where it is interpolated towards a neighbouring point.
-NEVER_DIVIDES_VPPD = 1.0e30
 LOG_LINES = 30
 FINISH = re.compile(r"- .+:\d+: Verilog \$finish")
 
 
-def positive(key, value, infinite=False):
+def positive(key, value):
     try:
         number = float(value)
     except (TypeError, ValueError):
         raise ValueError(f"{key} holds {value!r}, which is not a number")
-    if infinite and number == math.inf:
-        return number
     if not (math.isfinite(number) and number > 0):
         raise ValueError(f"{key} holds {value!r}, which is not a positive finite number")
     return number
@@ -49,7 +43,7 @@ def write_parameters(parameters, path):
         values = parameters[key]
         if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
             raise ValueError(f"{key} is not a list of numbers")
-        tables[key] = [positive(key, value, infinite=key == "least_clock_vppd") for value in values]
+        tables[key] = [positive(key, value) for value in values]
     lengths = {len(values) for values in tables.values()}
     if len(lengths) != 1:
         counts = ", ".join(f"{key} {len(values)}" for key, values in tables.items())
@@ -60,8 +54,6 @@ def write_parameters(parameters, path):
     frequencies = tables["frequency_hz"]
     if any(upper <= lower for lower, upper in zip(frequencies, frequencies[1:])):
         raise ValueError(f"frequency_hz does not ascend: {frequencies}")
-    tables["least_clock_vppd"] = [NEVER_DIVIDES_VPPD if value == math.inf else value
-                                  for value in tables["least_clock_vppd"]]
     wake_delay = positive(WAKE_DELAY, parameters[WAKE_DELAY])
 
     lines = [f"localparam int POINTS = {points};"]

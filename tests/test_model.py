@@ -29,9 +29,8 @@ STEP = 1e-12
 TOLERANCE = 1e-3
 # the first edges after wake may come while the input's amplitude is being measured
 SETTLE_PERIODS = 3
-# in the saturated set the core never divides at 1.0 GHz, and at 2.5 GHz it needs more clock than
-# the buffer's limit can give
-SATURATED_LEAST_CLOCK = [math.inf, 0.03, 0.20, 1.1 * CLOCK_LIMIT[-1]]
+# in the saturated set the core needs more clock than the buffer's limit gives at 1.0 and 2.5 GHz
+SATURATED_LEAST_CLOCK = [1.1 * CLOCK_LIMIT[0], 0.03, 0.20, 1.1 * CLOCK_LIMIT[-1]]
 
 
 def at(table, fin):
@@ -129,8 +128,8 @@ def test_clock_limit_stops_division(binary, saturated_binary):
     assert divides(verilator.simulate(binary, fin, 2.0, stop=60e-9), fin)
 
 
-def test_infinite_least_clock_never_divides(binary, saturated_binary):
-    for fin in (FREQUENCY[0], 1.25e9):
+def test_least_clock_above_the_limit_never_divides(binary, saturated_binary):
+    for fin in (FREQUENCY[0], 1.01e9):
         rises = verilator.simulate(saturated_binary, fin, 20.0, stop=60e-9)
         assert not divides(rises, fin), fin
         assert divides(verilator.simulate(binary, fin, 0.5, stop=60e-9), fin), fin
@@ -199,12 +198,11 @@ def test_threshold_follows_tanh_near_the_limit(binary):
 
 def test_write_parameters(tmp_path):
     parameters = copy.deepcopy(PARAMETERS)
-    parameters["least_clock_vppd"][0] = math.inf
     path = tmp_path / "parameters.svh"
     verilator.write_parameters(parameters, path)
     text = path.read_text()
     assert "localparam int POINTS = 4;" in text
-    assert f"'{{{verilator.NEVER_DIVIDES_VPPD!r}, 0.03, 0.2, 0.45}}" in text
+    assert "'{0.15, 0.03, 0.2, 0.45}" in text
     assert "localparam real WAKE_DELAY = 7e-09;" in text
 
 
@@ -216,6 +214,8 @@ def test_write_parameters(tmp_path):
     (lambda parameters: parameters["free_frequency_hz"].__setitem__(1, math.inf),
      "free_frequency_hz"),
     (lambda parameters: parameters["least_clock_vppd"].__setitem__(1, math.nan),
+     "least_clock_vppd"),
+    (lambda parameters: parameters["least_clock_vppd"].__setitem__(1, math.inf),
      "least_clock_vppd"),
     (lambda parameters: parameters["least_clock_vppd"].__setitem__(1, 0.0), "least_clock_vppd"),
     (lambda parameters: parameters.__setitem__("wake_delay_s", 0.0), "wake_delay_s"),

@@ -228,3 +228,46 @@ def test_run_deck_fails_when_ngspice_fails(tmp_path, monkeypatch):
 def test_environment_needs_the_signoff_variables():
     with pytest.raises(bench.RunError):
         bench.environment_from({"SIGNOFF_DIR": "/tmp"})
+
+
+# report
+
+def test_report_prints_every_point_and_says_where_nothing_divides():
+    results = {
+        "buffer": {fin: {"input_fraction": 0.97, "input_gain": 7.3, "clock_limit_vppd": 0.83}
+                   for fin in bench.FREQUENCIES},
+        "core": {fin: {"least_clock_vppd": 0.02} for fin in bench.FREQUENCIES},
+        "free_frequency_hz": 0.7465e9,
+        "wake_delay_s": 6.6e-9,
+    }
+    results["core"][2.5e9]["least_clock_vppd"] = math.inf
+    model = {fin: (0.003, False) for fin in bench.FREQUENCIES}
+    model[2.5e9] = (math.inf, False)
+    lines = []
+
+    class Out:
+        def write(self, text):
+            lines.append(text)
+
+    bench.report(results, model, out=Out())
+    text = "".join(lines)
+    assert "gain_1g5 = 7.3000\n" in text
+    assert "least_clock_2g5_vppd" not in text
+    assert "the core does not divide at 2.5 GHz" in text
+    assert "sens_1g0_mv = 3.000\n" in text
+    assert "the model does not divide at 2.5 GHz" in text
+    assert "wake_delay_ns = 6.600\n" in text
+
+
+def test_a_point_that_never_divides_stands_above_the_limit():
+    results = {
+        "buffer": {fin: {"input_gain": 7.0, "clock_limit_vppd": 0.8} for fin in bench.FREQUENCIES},
+        "core": {fin: {"least_clock_vppd": 0.2} for fin in bench.FREQUENCIES},
+        "free_frequency_hz": 0.75e9,
+        "wake_delay_s": 7e-9,
+    }
+    results["core"][2.5e9]["least_clock_vppd"] = math.inf
+    parameters = bench.model_parameters(results)
+    assert parameters["least_clock_vppd"][:3] == [0.2, 0.2, 0.2]
+    assert parameters["least_clock_vppd"][3] == pytest.approx(0.8 * (1 + bench.CORE_RESOLUTION))
+    assert parameters["free_frequency_hz"] == [0.75e9] * 4

@@ -17,6 +17,9 @@ nanoseconds of enable.
  pd ─────▶
 ```
 
+The datasheet, with pins, operating conditions, every figure over the corners, the sensitivity
+curve and the model, is doc/datasheet.md.
+
 Every block is hand-written SPICE for ngspice 45 on the kit's devices, one subcircuit a file in
 `cells/`. The top `prescaler` is in `cells/prescaler.spice` and carries the estimated wire loads
 between the blocks.
@@ -52,16 +55,20 @@ benches cause, 0.40 to 0.97 ps rms over the corners at 200 mVppd.
 | mismatch | 3.99 to 4.01 | 4.0028 | div, 10 samples | tt | extracted core | met |
 | startup | 3.99 to 4.01 | 4.0065 | power_up | ss_hot | extracted core | met |
 | stability | at least 45 deg | 102.4 deg | stability | ss_cold | extracted core | met |
-| model_agree | at most 20 % | none | model | tt | model | pending, the model is not built |
+| model_agree | at most 20 % | 13.55 % | model | tt | model against extracted core | met |
 | div_2g5_slow (stretch) | 3.99 to 4.01 | 5.9153 | div | ss_hot | extracted core | missed (ss_cold 3.9932) |
-| model_sens_1g0 (stretch) | at most 100 mV | none | model | tt | model | not built |
+| model_sens_1g0 (stretch) | at most 100 mV | 21.96 mV | model | tt | model | met |
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and LVS (20 devices,
 9 ports), extracts 197 fF of wiring, and its core bench reads core_div from 1.9974 to 2.0045 over the
 corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01). The planted ring tap fault is caught by LVS.
-The exchanged ladder planted against function_tt is not caught, because the chain still divides at
-tt at 2.0 GHz with it; the same patch planted against div_1g0 is. `signoff/pending` lists each row
-and part that is not met or not built, and the run prints it.
+
+Three circuit faults are planted in the chain's configuration. The input coupling capacitors drawn at
+1 x 1 um (coupling_small) are caught by div_2g0, which reads 2.04 (ff_hot) to 6.59 (ss_hot) with them,
+and they move the model's sensitivity (see Model). The exchanged ladder planted against div_2g0 is
+caught at ff_hot (1.16). The same patch planted against function_tt is not caught, because the chain
+still divides at tt at 2.0 GHz with it, and it stays listed as a miss in `signoff/pending`, which lists
+every row and part that is not met and which the run prints.
 
 The division bench also prints the differential clock at the core, 0.59 to 0.72 Vppd over the corners
 from 200 mVppd (clock_swing_vppd), the summed clock of the master-slave divider at the end of its half
@@ -121,6 +128,28 @@ The design failures met on the way, each with its cause and fix, and the reviews
 test or run that covers each finding are kept in doc/, with the records of the sensitivity sweep, the
 mismatch samples and the crossed corners.
 
+## Model
+
+`model/prescaler.sv` is a real-number SystemVerilog model of the macro with its ports, simulated in
+Verilator. The clock at the core is the input swing times the buffer's gain at fin, limited by a
+tanh. The core divides while that clock reaches its least dividing swing at fin and otherwise runs at
+its own frequency, so a failure shows as a wrong period, and the first good edge comes a wake-up
+delay after pd falls. `model/verilator.py` builds it with a generated parameter file and runs its
+testbench, `model/bench.sv`.
+
+The bench `model` (meas/model.py) makes the parameters from block runs at the corner it is called for,
+through the netlists that signoff hands it: the buffer in the chain at 10 and 400 mVppd at 1.0, 1.5,
+2.0 and 2.5 GHz, a search of the core with the master-slave divider and converter for its least
+dividing clock through the limiter's output resistance, one core run with no clock for its own
+frequency, and the wake bench. It then searches the whole chain on transistors for its least dividing
+input at 1.5 GHz to 5 %, runs the model's own search in Verilator, and prints agree_pct. A search run
+judges 16 output periods after 10 ns, so that the bench fits in CI. At tt (CI run) the model needs
+2.69 mVppd at 1.5 GHz against 3.12 mVppd for the transistors (13.55 %), and 21.96 mVppd at 1.0 GHz.
+At tt 1.5 GHz lies within 0.5 % of twice the core's own frequency (0.7465 GHz), so both figures are
+set by the seeded noise against the tolerance of the period.
+
+FAULT_SENTENCE
+
 ## Drawn core
 
 presc_twdiv is drawn by `layout/presc_twdiv.tcl` in Magic from the kit's device generators, and
@@ -149,16 +178,23 @@ the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
 
 ## Commands
 
-    make sim          # the chain at tt: division, duty cycle and supply current at 1.0 to 2.5 GHz
-    make layout       # the core's GDS from its Magic script, under build/
-    make test         # unit tests, then signoff run on every configuration in signoff/
-    make design       # the core's analysis
-    make sensitivity  # least dividing input over 1.0 to 2.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
-    make mismatch     # 30 mismatch samples at 1.0 and 2.0 GHz, tt (doc/mismatch.md)
-    make crossings    # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
+    make sim                # the chain at tt: division, duty cycle and supply current
+    make layout             # the core's GDS from its Magic script, under build/
+    make test               # unit tests and signoff run on every configuration in signoff/
+    make design             # the core's analysis
+    make sensitivity        # least dividing input over 1.0 to 2.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
+    make mismatch           # 30 mismatch samples at 1.0 and 2.0 GHz, tt (doc/mismatch.md)
+    make crossings          # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
+    make model-sensitivity  # the model bench at tt, ss_hot and ff_hot (doc/model_sensitivity.csv)
+    make model-fault        # the model bench on a patched clone with the coupling capacitors at 1 x 1 um (doc/model_fault.md)
+    make records            # phase and wake-up waveforms at tt for the datasheet (doc/phases.csv, doc/wake.csv)
+    make plots              # the datasheet's plots from the records in doc/, with matplotlib
+    make picture            # the core's layout picture, drawn by the klayout module of $PYTHON_EXE
 
-The last three are records outside CI, each written by `meas/sweeps.py` from one `signoff sim` run;
-`JOBS=N` sets the cores they use. `.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 25 min 14 s.
+The records are made outside CI, each from `signoff sim` runs; `JOBS=N` sets the cores that the
+division sweeps use. `make test` runs the unit tests beside the sign-off runs, and starts the core's
+configuration once the chain's run has reached its planted faults, which leave most cores idle.
+`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took CI_TIME.
 
 ## Tools
 
@@ -166,19 +202,22 @@ The last three are records outside CI, each written by `meas/sweeps.py` from one
 |---|---|
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | every bench, through signoff |
-| Python 3.11 with numpy, scipy and pytest | measurement module, core analysis and unit tests, installed by the Makefile in `.venv` |
+| Verilator 5.046 | the real-number model, in its unit tests and in the model bench |
+| Python 3.11 with numpy, scipy and pytest | measurement module, model bench, core analysis and unit tests, installed by the Makefile in `.venv` |
+| matplotlib | the datasheet's plots (`make plots` installs it in `.venv`), outside CI |
 | SKY130 kit under `$PDK_ROOT` | device models, device generators, DRC decks and the sky130_fd_sc_hd inverter that drives pd in the benches |
-| Magic, netgen and KLayout | the core's layout, its DRC, LVS and extraction, through signoff |
+| Magic, netgen and KLayout | the core's layout, its DRC, LVS and extraction, through signoff, and its picture |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top |
-| benches/ | div, wake, power_up and stability decks |
-| meas/ | measurement module, the benches' post script |
-| design/ | the core's analysis, its device fit decks, the noise sizing of the benches and the crossed corners' configuration |
-| layout/ | the core's Magic script |
+| benches/ | division, wake, power_up and stability decks, the model bench's buffer and clocked-core decks, and the phase record's deck |
+| meas/ | measurement module, the model bench, the record and plot scripts |
+| model/ | the real-number model, its Verilator testbench and the Python wrapper that builds and runs it |
+| design/ | the core's analysis, its device fit decks, the noise sizing of the benches and the configurations of the crossed corners and the records |
+| layout/ | the core's Magic script and its picture script |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | unit tests, and faults/ with the planted test bugs |
-| doc/ | design review tables, failure notes, and the sensitivity, mismatch and crossing records |
+| tests/ | unit tests, cases/ with the model's fixed parameter set, and faults/ with the planted test bugs |
+| doc/ | datasheet, plots, design review tables, failure notes, and the records |

@@ -184,3 +184,25 @@ unknown subcircuit. The deck now includes the converter and buffer files itself.
 **Crossings run refused.** The crossings record first ran the stability bench in the same call as the
 division and wake benches with a swept fin, and the sign-off tool refused the configuration because
 the stability deck never uses fin. The stability bench now runs in a call of its own.
+
+**Fault against div_1g0 was the longest run of CI.** The exchanged ladder planted against div_1g0
+ran its ff_hot case for 432 s, three times as long as a clean division run, because the faulty chain
+keeps ngspice on short steps. Planted against div_2g0 it fails at ff_hot (ratio 1.16) in 140 s, so
+the entry now names div_2g0.
+
+## Model bench
+
+**Own frequency from a nearly locked run.** The first model bench took the core's own frequency from
+the highest failing run of each core search. That run is nearly locked, so its output ran within
+0.01 % of fin/4 (free frequency 0.50 GHz at 1.0 GHz, tt), and the model would have divided below its
+threshold. The own frequency now comes from one core run with the clock held at its common mode
+(0.7465 GHz at tt).
+
+**Guessed clock common mode.** A trial core run clocked at a guessed common mode of 1.26 V ran free at
+4.029 input periods at 1.5 GHz (tt), against 4.021 for the whole chain with no input. At the 1.308 V
+that the buffer run measures it reads 4.017. The core runs now take the common mode of the buffer
+runs of the same corner, through the limiter's shared 411 ohm and 378 ohm loads.
+
+**Verilator multiplied $realtime as an integer.** In the model's first testbench `fin * $realtime`
+was evaluated with $realtime cut to whole seconds, so the input sine stayed at 0 V (Verilator 5.046).
+The time is now copied into a real variable before it is used.
