@@ -22,6 +22,9 @@ xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 xdut vdd 0 inp inn ibias pd out prescaler
 cload out 0 20f
 
+* The input starts the core even at 10 mVppd (i1 and i3 in antiphase at tt, 1.0 GHz), and the gain
+* is read at fin, so the run carries no seeded noise.
+
 .control
 set num_threads=1
 option numdgt=7

@@ -37,7 +37,7 @@ between the blocks.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
+clone in the run of 24 min 21 s given under Commands. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
 as schematic netlists with junction areas and wire estimates. The worst value over the corners of
 each row is given. Ratios differ from 4 by the period jitter that the seeded noise sources of the
 benches cause, 0.40 to 0.97 ps rms over the corners at 200 mVppd.
@@ -64,9 +64,9 @@ The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and
 corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01). The planted ring tap fault is caught by LVS.
 
 Three circuit faults are planted in the chain's configuration. The input coupling capacitors drawn at
-1 x 1 um (coupling_small) are caught by div_2g0, which reads 2.04 (ff_hot) to 6.59 (ss_hot) with them,
-and they move the model's sensitivity (see Model). The exchanged ladder planted against div_2g0 is
-caught at ff_hot (1.16). The same patch planted against function_tt is not caught, because the chain
+1 x 1 um (coupling_small) are caught by div_2g0, which reads 2.04 (ff_hot) to 6.59 (ss_hot) with them
+in the same run, and they move the model's sensitivity (see Model). The exchanged ladder planted
+against div_2g0 is caught at ff_hot (1.16) and ff_cold (1.29). The same patch planted against function_tt is not caught, because the chain
 still divides at tt at 2.0 GHz with it, and it stays listed as a miss in `signoff/pending`, which lists
 every row and part that is not met and which the run prints.
 
@@ -87,6 +87,9 @@ Records outside CI, each named with its make target:
 | least dividing input (`make sensitivity`, doc/sensitivity.csv) | 25 to 100 mVppd at 11 of 12 points | at most 100 mVppd | missed at ss_hot, 2.5 GHz, where the chain does not divide |
 | mismatch, 30 samples at tt (`make mismatch`, doc/mismatch.md) | ratio worst 3.9980 at 1.0 GHz, 4.0044 at 2.0 GHz | | recorded |
 | crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9988 to 4.0053, phase margin at least 101.8 deg | | every case divides |
+| model's least dividing input (`make model-sensitivity`, doc/model_sensitivity.csv) | 2.69 to 93.68 mVppd at 11 of 12 points, none at ss_hot, 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, as on transistors |
+| model against transistors at 1.5 GHz (same run) | 13.55 % (tt), 13.78 % (ss_hot), 4.86 % (ff_hot) | at most 20 % | met |
+| model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 21.96 to 997 mVppd at 1.0 GHz, 2.69 to 54 at 1.5 GHz, 31.4 to 1152 at 2.0 GHz (tt) | | recorded |
 
 ## Design notes
 
@@ -148,7 +151,12 @@ judges 16 output periods after 10 ns, so that the bench fits in CI. At tt (CI ru
 At tt 1.5 GHz lies within 0.5 % of twice the core's own frequency (0.7465 GHz), so both figures are
 set by the seeded noise against the tolerance of the period.
 
-FAULT_SENTENCE
+With the input coupling capacitors drawn at 1 x 1 um (`make model-fault`, doc/model_fault.md, at
+tt), the buffer's gain falls from between 5.9 and 7.8 to between 0.16 and 0.35, and the model's least dividing input
+rises from 21.96 to 997 mVppd at 1.0 GHz, from 2.69 to 54 mVppd at 1.5 GHz and from 31.4 to
+1152 mVppd at 2.0 GHz, above the 200 mVppd of the division rows. On transistors the same slip fails
+div_2g0 at every corner, and the chain's own search at 1.5 GHz reads 190 mVppd, which the model then
+misses by 72 %.
 
 ## Drawn core
 
@@ -194,7 +202,7 @@ the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
 The records are made outside CI, each from `signoff sim` runs; `JOBS=N` sets the cores that the
 division sweeps use. `make test` runs the unit tests beside the sign-off runs, and starts the core's
 configuration once the chain's run has reached its planted faults, which leave most cores idle.
-`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took CI_TIME.
+`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 24 min 21 s.
 
 ## Tools
 

@@ -88,7 +88,16 @@ The least dividing input is the smallest EMF from which the output holds four in
 each point is an upper bound to within 25 mVppd. The lines are the model of `make model-sensitivity`
 (doc/model_sensitivity.csv). At ss_hot and 2.5 GHz neither the transistors nor the model divide.
 
-SENSITIVITY_TABLE
+| fin | tt, sweep | tt, model | ss_hot, sweep | ss_hot, model | ff_hot, sweep | ff_hot, model |
+|---|---|---|---|---|---|---|
+| 1.0 GHz | 25 or less | 21.96 | 25 or less | 18.81 | 75 | 64.87 |
+| 1.5 GHz | 25 or less | 2.69 | 50 | 26.78 | 50 | 28.93 |
+| 2.0 GHz | 50 | 31.41 | 100 | 93.68 | 25 or less | 15.96 |
+| 2.5 GHz | 100 | 89.69 | none up to 200 | none up to 2000 | 100 | 83.82 |
+
+All figures are in mVppd. The model bench also searches the chain on transistors at 1.5 GHz to 5 %
+with its own shorter window, and finds 3.12 (tt), 23.53 (ss_hot) and 27.59 mVppd (ff_hot), against
+which the model reads 13.55, 13.78 and 4.86 % apart.
 
 Near 1.5 GHz at tt the core's own oscillation (0.7465 GHz, model bench) lies within 0.5 % of half the
 input frequency, so the chain divides from a few millivolts. There the least dividing input is set
@@ -144,8 +153,12 @@ Every parameter comes from block runs that the model bench (`model`, meas/model.
 corner it is called for. The buffer is run in the whole chain at 10 and 400 mVppd for its gain and
 its limit, the core with the master-slave divider and converter is clocked through the limiter's
 Thevenin equivalent (its 378 ohm loads and shared 411 ohm, at the buffer's output common mode) and
-searched for its least dividing clock, one core run with no clock gives its own frequency, and the wake
-bench gives the wake-up delay. A search run judges 16 output periods after 10 ns. Values at tt (CI run):
+searched for its least dividing clock to 7 %, one core run with no clock gives its own frequency, and
+the wake bench gives the wake-up delay. A search run judges 16 output periods after 10 ns, where the
+division rows judge 48 after 40 ns, so that the bench fits in CI. Where the core does not divide up to
+the buffer's clock limit, the model takes a least clock 7 % above that limit. `model/verilator.py`
+writes the parameters into `prescaler_parameters.svh` and builds the model with its testbench
+(`model/bench.sv`, `verilator --binary --timing -Wall`). Values at tt (CI run):
 
 | fin | Gain (pins to core) | Clock limit | Least clock | Model's least input |
 |---|---|---|---|---|
@@ -167,7 +180,9 @@ model's own search:
 | Least dividing input, model | 2.693 mVppd |
 | agree_pct = 100 abs(model / transistors - 1) | 13.55 % (limit 20 %) |
 
-The model's sensitivity is 21.96 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
+The model's sensitivity is 21.96 mVppd at 1.0 GHz against the stretch target of 100 mVppd. With the
+input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the model bench at tt reads
+997, 54 and 1152 mVppd at 1.0, 1.5 and 2.0 GHz (`make model-fault`, doc/model_fault.md).
 
 ## Layout
 

@@ -206,3 +206,10 @@ runs of the same corner, through the limiter's shared 411 ohm and 378 ohm loads.
 **Verilator multiplied $realtime as an integer.** In the model's first testbench `fin * $realtime`
 was evaluated with $realtime cut to whole seconds, so the input sine stayed at 0 V (Verilator 5.046).
 The time is now copied into a real variable before it is used.
+
+**A point that never divides spoiled its neighbour.** A least clock of inf was first written to the
+model as 1e30 V. The input frequency that the model measures lies a little off the 2.0 GHz point, so
+the interpolation towards the 2.5 GHz point at ss_hot, where the core never divides, gave a least
+clock far above any clock at 2.0 GHz, and the model did not divide there up to 2 Vppd, while the
+transistors divide from 100 mVppd (make model-sensitivity, first run). Such a point now stands one
+resolution step above the buffer's clock limit, and the wrapper refuses an infinite value.
