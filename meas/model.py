@@ -17,10 +17,9 @@ import prescaler as waveforms  # noqa: E402
 
 FREQUENCIES = (1.0e9, 1.5e9, 2.0e9, 2.5e9)
 COMPARISON_FREQUENCY = 1.5e9
-MODEL_FREQUENCIES = (1.0e9, 1.5e9)
 
 # buffer runs
-# 10 mVppd keeps the buffer within 1 % of its small-signal gain, 400 mVppd drives it well into limiting
+# 10 mVppd gives about a tenth of the clock limit, 400 mVppd drives the buffer well into limiting
 SMALL_VID = 0.01
 LARGE_VID = 0.4
 COMPRESSION = 1e-3
