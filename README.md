@@ -37,7 +37,7 @@ between the blocks.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 24 min 21 s given under Commands. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
+clone in the run of 21 min 44 s given under Commands. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
 as schematic netlists with junction areas and wire estimates. The worst value over the corners of
 each row is given. Ratios differ from 4 by the period jitter that the seeded noise sources of the
 benches cause, 0.40 to 0.97 ps rms over the corners at 200 mVppd.
@@ -202,7 +202,7 @@ the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
 The records are made outside CI, each from `signoff sim` runs; `JOBS=N` sets the cores that the
 division sweeps use. `make test` runs the unit tests beside the sign-off runs, and starts the core's
 configuration once the chain's run has reached its planted faults, which leave most cores idle.
-`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 24 min 21 s.
+`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 21 min 44 s (the run before it, with the same figures, 24 min 21 s).
 
 ## Tools
 
