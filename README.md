@@ -37,10 +37,11 @@ between the blocks.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 21 min 44 s given under Commands. Every bench simulates the extracted travelling-wave core (see Drawn core) and the other blocks
-as schematic netlists with junction areas and wire estimates. The worst value over the corners of
-each row is given. Ratios differ from 4 by the period jitter that the seeded noise sources of the
-benches cause, 0.40 to 0.97 ps rms over the corners at 200 mVppd.
+clone in the run of 21 min 44 s given under Commands. Every bench simulates the extracted
+travelling-wave core (see Drawn core) and the other blocks as schematic netlists with junction areas
+and wire estimates. The worst value over the corners of each row is given. Ratios differ from 4 by
+the period jitter that the seeded noise sources of the benches cause, 0.40 to 0.97 ps rms over the
+corners at 200 mVppd.
 
 | Row | Limit | Figure | Bench | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
