@@ -37,7 +37,7 @@ between the blocks.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 21 min 44 s given under Commands. Every bench simulates the extracted
+clone in the run of 27 min 4 s given under Commands. Every bench simulates the extracted
 travelling-wave core (see Drawn core) and the other blocks as schematic netlists with junction areas
 and wire estimates. The worst value over the corners of each row is given. Ratios differ from 4 by
 the period jitter that the seeded noise sources of the benches cause, 0.40 to 0.97 ps rms over the
@@ -67,9 +67,10 @@ corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01). The planted ring tap fault
 Three circuit faults are planted in the chain's configuration. The input coupling capacitors drawn at
 1 x 1 um (coupling_small) are caught by div_2g0, which reads 2.04 (ff_hot) to 6.59 (ss_hot) with them
 in the same run, and they move the model's sensitivity (see Model). The exchanged ladder planted
-against div_2g0 is caught at ff_hot (1.16) and ff_cold (1.29). The same patch planted against function_tt is not caught, because the chain
-still divides at tt at 2.0 GHz with it, and it stays listed as a miss in `signoff/pending`, which lists
-every row and part that is not met and which the run prints.
+against div_2g0 is caught at ff_hot (1.16) and ff_cold (1.29). The same patch planted against
+function_tt is not caught, because the chain still divides at tt at 2.0 GHz with it, and it stays
+listed as a miss in `signoff/pending`, which lists every row and part that is not met and which the
+run prints.
 
 The division bench also prints the differential clock at the core, 0.59 to 0.72 Vppd over the corners
 from 200 mVppd (clock_swing_vppd), the summed clock of the master-slave divider at the end of its half
@@ -203,7 +204,8 @@ the gate of T1 on the ring node b2 in the layout script, which LVS must catch.
 The records are made outside CI, each from `signoff sim` runs; `JOBS=N` sets the cores that the
 division sweeps use. `make test` runs the unit tests beside the sign-off runs, and starts the core's
 configuration once the chain's run has reached its planted faults, which leave most cores idle.
-`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores it took 21 min 44 s (the run before it, with the same figures, 24 min 21 s).
+`.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores the last run took
+27 min 4 s, and two runs before it with the same figures 21 min 44 s and 24 min 21 s.
 
 ## Tools
 
