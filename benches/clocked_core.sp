@@ -1,5 +1,5 @@
-prescaler core with its master-slave divider and converter, clocked through the buffer's output resistance
-.param fin=1.5e9 clock=0.1 common=1.26 settle=10n periods=18
+prescaler core with its master-slave divider and converter, clocked by the buffer's limiter
+.param fin=1.5e9 clock=0.1 settle=10n periods=18
 .csparam fin={fin}
 .csparam settle={settle}
 .csparam periods={periods}
@@ -10,23 +10,24 @@ vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 ibias bench ibias 100u
 
-* clock source, the limiter's Thevenin equivalent
-* The common mode sees the shared 411 ohm and half of a 378 ohm load, each side the whole load, and
-* clock is the open-circuit swing in Vppd.
-vcommon common 0 {common}
-xrshared common top 0 sky130_fd_pr__res_high_po_2p85 l=2.5
-vclockp sourcep top dc 0 sin(0 {clock/4} {fin})
-vclockn sourcen top dc 0 sin(0 {-clock/4} {fin})
-xrloadp sourcep ckp 0 sky130_fd_pr__res_high_po_2p85 l=2.40
-xrloadn sourcen ckn 0 sky130_fd_pr__res_high_po_2p85 l=2.40
+* clock source, the buffer's first stage with its input pins grounded, in series with the limiter's gates
+* The first stage gives the limiter its bias and its 850 ohm source with the drains' capacitance, and
+* the limiter gives the core its clock common mode, its 378 ohm source and the pair's drain and Miller
+* capacitance (60 to 80 fF a side, ac of the limiter at tt). clock is the swing at the limiter's gates
+* in Vppd.
+xinput vdd 0 0 0 nb_in firstp firstn firstcommon firstcommon presc_inbuf_stage
+vclockp gatep firstp dc 0 sin(0 {clock/4} {fin})
+vclockn gaten firstn dc 0 sin(0 {-clock/4} {fin})
+cwire_gatep gatep 0 4f
+cwire_gaten gaten 0 4f
+xlimiter vdd 0 gatep gaten nb_in ckp ckn presc_inbuf_limiter
 
 * power-down held low through a kit inverter
 vpdin pdin 0 {vdd}
 xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 
-* the chain without its buffer, which stays in place with grounded pins as a load on nb_in
+* the chain with its buffer split at the limiter's gates
 xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias
-xinbuf vdd 0 0 0 nb_in idlep idlen presc_inbuf
 xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv
 xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv
 xcml2cmos vdd 0 op on pd pdb out presc_cml2cmos

@@ -34,11 +34,12 @@ SEARCH_SETTLE = 10e-9
 SEARCH_PERIODS = 16
 RATIO_TOLERANCE = 0.01
 CHAIN_RESOLUTION = 0.05
-# 7 % takes the core search from its 0.008 Vppd floor to the clock limit in four rounds
+# 7 % takes the core search from its floor to the clock limit in five rounds. The floor is the swing at
+# the limiter's gates, about 0.005 Vppd of clock at the core, under its least clock at 1.5 GHz.
 CORE_RESOLUTION = 0.07
 POINTS_PER_ROUND = 2
 CHAIN_RANGE = (0.001, 0.25)
-CORE_BOTTOM = 0.008
+CORE_BOTTOM = 0.002
 MODEL_RANGE = (1e-4, 2.0)
 MODEL_RESOLUTION = 0.005
 
@@ -115,11 +116,9 @@ def buffer_figures(record, fin, vid):
     after = time >= BUFFER_SETTLE
     if np.count_nonzero(after) < 2:
         raise waveforms.MeasurementError("buffer record ends before its settling time")
-    common = 0.5 * (record["v(xdut.ckp)"] + record["v(xdut.ckn)"])
     return {
         "input_vppd": fundamental_vppd(time, pins, fin, BUFFER_SETTLE),
         "clock_vppd": fundamental_vppd(time, clock, fin, BUFFER_SETTLE),
-        "common_v": float(np.mean(common[after])),
         "vid": vid,
     }
 
@@ -152,7 +151,6 @@ def buffer_parameters(small, large):
         "input_gain": gain,
         "clock_limit_vppd": clock_limit(gain, large["input_vppd"], large["clock_vppd"]),
         "input_fraction": small["input_vppd"] / small["vid"],
-        "common_v": small["common_v"],
     }
 
 
@@ -323,7 +321,7 @@ class BufferStage(Owner):
         core = CoreSearch(self.fin, parameters, self.environment, self.results)
         followers = [(core, core.start())]
         if self.fin == FREQUENCIES[0]:
-            free = FreeRun(parameters["common_v"], self.environment, self.results)
+            free = FreeRun(self.environment, self.results)
             followers.append((free, free.start()))
         return followers
 
@@ -331,16 +329,16 @@ class BufferStage(Owner):
 class CoreSearch(SearchOwner):
     def __init__(self, fin, buffer, environment, results):
         self.fin = fin
-        self.common = buffer["common_v"]
         self.environment = environment
         self.results = results
-        # the search stops at the largest clock that the buffer can give
+        # The search stops at a swing at the limiter's gates that limits the clock, so the top is the
+        # largest clock that the buffer can give.
         self.search = Search(CORE_BOTTOM, buffer["clock_limit_vppd"], CORE_RESOLUTION, POINTS_PER_ROUND)
 
     def job(self, clock):
         folder = self.environment["dir"] / f"core_{label(self.fin)}_{clock:.5f}"
         names = ["time", "v(out)", "v(ckp)", "v(ckn)"]
-        parameters = {"fin": self.fin, "clock": clock, "common": self.common, "settle": SEARCH_SETTLE,
+        parameters = {"fin": self.fin, "clock": clock, "settle": SEARCH_SETTLE,
                       "periods": SEARCH_PERIODS + 2}
 
         def run():
@@ -361,18 +359,17 @@ class CoreSearch(SearchOwner):
 
 
 class FreeRun(Owner):
-    """The core's own oscillation with the clock at its common mode alone. It does not depend on
+    """The core's own oscillation with the limiter's gates at their bias alone. It does not depend on
     fin, so one run serves every point."""
 
-    def __init__(self, common, environment, results):
-        self.common = common
+    def __init__(self, environment, results):
         self.environment = environment
         self.results = results
 
     def start(self):
         folder = self.environment["dir"] / "core_free"
         fin = FREQUENCIES[0]
-        parameters = {"fin": fin, "clock": 0.0, "common": self.common, "settle": SEARCH_SETTLE,
+        parameters = {"fin": fin, "clock": 0.0, "settle": SEARCH_SETTLE,
                       "periods": SEARCH_PERIODS + 2}
 
         def run():

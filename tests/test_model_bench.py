@@ -59,14 +59,13 @@ def test_clock_limit_of_a_linear_buffer_keeps_the_tanh_linear():
 
 
 def test_buffer_parameters():
-    small = {"input_vppd": 0.0097, "clock_vppd": 0.0776, "common_v": 1.26, "vid": 0.01}
+    small = {"input_vppd": 0.0097, "clock_vppd": 0.0776, "vid": 0.01}
     limit = 0.68
-    large = {"input_vppd": 0.39, "clock_vppd": limit * math.tanh(8.0 * 0.39 / limit), "common_v": 1.2, "vid": 0.4}
+    large = {"input_vppd": 0.39, "clock_vppd": limit * math.tanh(8.0 * 0.39 / limit), "vid": 0.4}
     parameters = bench.buffer_parameters(small, large)
     assert parameters["input_gain"] == pytest.approx(8.0)
     assert parameters["clock_limit_vppd"] == pytest.approx(limit, rel=1e-6)
     assert parameters["input_fraction"] == pytest.approx(0.97)
-    assert parameters["common_v"] == 1.26
 
 
 # search
