@@ -196,12 +196,25 @@ the entry now names div_2g0.
 the highest failing run of each core search. That run is nearly locked, so its output ran within
 0.01 % of fin/4 (free frequency 0.50 GHz at 1.0 GHz, tt), and the model would have divided below its
 threshold. The own frequency now comes from one core run with the clock held at its common mode
-(0.7465 GHz at tt).
+(0.7465 GHz at tt, and 0.7456 GHz once the limiter clocks the core runs, see below).
 
 **Guessed clock common mode.** A trial core run clocked at a guessed common mode of 1.26 V ran free at
 4.029 input periods at 1.5 GHz (tt), against 4.021 for the whole chain with no input. At the 1.308 V
-that the buffer run measures it reads 4.017. The core runs now take the common mode of the buffer
-runs of the same corner, through the limiter's shared 411 ohm and 378 ohm loads.
+that the buffer run measures it reads 4.017. The core runs then took the common mode of the buffer
+runs of the same corner, through the limiter's shared 411 ohm and 378 ohm loads. Since the fix of
+the next entry the limiter itself sets it.
+
+**Core runs clocked without the limiter's capacitance.** The core runs were clocked through the
+limiter's Thevenin equivalent, its 378 ohm loads and shared 411 ohm alone. The limiter's pair adds 60
+to 80 fF a side of drain and Miller capacitance (ac of the limiter at its operating point, tt, 1.0 to
+2.5 GHz), two to three times the core's own clock load, so the bench's clock had sharper edges than
+the buffer gives. At 1.5 GHz, tt, the core divided from 0.0191 Vppd of clock at its pins, while the
+whole chain at its least dividing input puts 0.0226 Vppd there, and model_agree read 13.55 % (CI run
+of 27 min 4 s). The core runs are now clocked by the limiter itself, its gates driven in series with
+the outputs of the buffer's first stage, whose input pins are grounded. The first stage gives the
+limiter its bias and source resistance, and the limiter gives the core its clock common mode at every
+corner. The core now divides from 0.0227 Vppd at 1.5 GHz, tt, and model_agree reads 2.89 % (make
+model-sensitivity, tt).
 
 **Verilator multiplied $realtime as an integer.** In the model's first testbench `fin * $realtime`
 was evaluated with $realtime cut to whole seconds, so the input sine stayed at 0 V (Verilator 5.046).

@@ -2,12 +2,12 @@
 
 | Figure | Clean | Coupling capacitors at 1 x 1 um |
 |---|---|---|
-| agree_pct | 13.55 | 71.64 |
+| agree_pct | 2.89 | 60.98 |
 | clock_limit_1g0_vppd | 0.8292 | 6.4031 |
 | clock_limit_1g5_vppd | 0.828 | 0.0729 |
 | clock_limit_2g0_vppd | 0.8239 | 0.4431 |
 | clock_limit_2g5_vppd | 0.8148 | 6.7782 |
-| free_ghz | 0.7465 | 0.7465 |
+| free_ghz | 0.7456 | 0.7457 |
 | gain_1g0 | 7.7807 | 0.1591 |
 | gain_1g5 | 7.3031 | 0.3476 |
 | gain_2g0 | 6.5975 | 0.1768 |
@@ -16,14 +16,14 @@
 | input_fraction_1g5 | 0.9725 | 0.9998 |
 | input_fraction_2g0 | 0.9677 | 0.9996 |
 | input_fraction_2g5 | 0.9635 | 0.9995 |
-| least_clock_1g0_vppd | 0.16439 | 0.1582 |
-| least_clock_1g5_vppd | 0.01906 | 0.01834 |
-| least_clock_2g0_vppd | 0.19641 | 0.19014 |
-| least_clock_2g5_vppd | 0.45143 | 0.43818 |
-| sens_1g0_mv | 21.96 | 996.813 |
-| sens_1g5_mv | 2.693 | 53.982 |
-| sens_2g0_mv | 31.408 | 1152.44 |
-| sens_2g5_mv | 89.693 | none |
+| least_clock_1g0_vppd | 0.15321 | 0.1544 |
+| least_clock_1g5_vppd | 0.02268 | 0.02475 |
+| least_clock_2g0_vppd | 0.18925 | 0.18865 |
+| least_clock_2g5_vppd | 0.42173 | 0.42527 |
+| sens_1g0_mv | 20.423 | 973.001 |
+| sens_1g5_mv | 3.205 | 74.277 |
+| sens_2g0_mv | 30.216 | 1141.35 |
+| sens_2g5_mv | 82.614 | none |
 | transistor_clock_1g5_vppd | 0.02258 | 0.0335 |
 | transistor_sens_1g5_mv | 3.115 | 190.337 |
 | wake_delay_ns | 6.601 | 121.751 |
