@@ -33,13 +33,16 @@ BUFFER_SETTLE = 12e-9
 SEARCH_SETTLE = 10e-9
 SEARCH_PERIODS = 16
 RATIO_TOLERANCE = 0.01
+# Three points a round take the chain search over its range to 5 % in four rounds.
 CHAIN_RESOLUTION = 0.05
-# 7 % takes the core search from its floor to the clock limit in five rounds. The floor is the swing at
-# the limiter's gates, about 0.005 Vppd of clock at the core, under its least clock at 1.5 GHz.
-CORE_RESOLUTION = 0.07
-POINTS_PER_ROUND = 2
+CHAIN_POINTS = 3
 CHAIN_RANGE = (0.001, 0.25)
-CORE_BOTTOM = 0.002
+# Two points a round take each core search from its floor to clock limits up to 0.95 Vppd to 7 % in
+# four rounds. The floor is the swing at the limiter's gates, about 0.008 Vppd of clock at the core at
+# tt, under its least clock at 1.5 GHz.
+CORE_RESOLUTION = 0.07
+CORE_POINTS = 2
+CORE_BOTTOM = 0.004
 MODEL_RANGE = (1e-4, 2.0)
 MODEL_RESOLUTION = 0.005
 
@@ -333,7 +336,7 @@ class CoreSearch(SearchOwner):
         self.results = results
         # The search stops at a swing at the limiter's gates that limits the clock, so the top is the
         # largest clock that the buffer can give.
-        self.search = Search(CORE_BOTTOM, buffer["clock_limit_vppd"], CORE_RESOLUTION, POINTS_PER_ROUND)
+        self.search = Search(CORE_BOTTOM, buffer["clock_limit_vppd"], CORE_RESOLUTION, CORE_POINTS)
 
     def job(self, clock):
         folder = self.environment["dir"] / f"core_{label(self.fin)}_{clock:.5f}"
@@ -390,7 +393,7 @@ class ChainSearch(SearchOwner):
         self.fin = fin
         self.environment = environment
         self.results = results
-        self.search = Search(CHAIN_RANGE[0], CHAIN_RANGE[1], CHAIN_RESOLUTION, POINTS_PER_ROUND)
+        self.search = Search(CHAIN_RANGE[0], CHAIN_RANGE[1], CHAIN_RESOLUTION, CHAIN_POINTS)
 
     def job(self, vid):
         folder = self.environment["dir"] / f"chain_{label(self.fin)}_{vid * 1e3:.4f}mv"
