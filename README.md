@@ -56,9 +56,9 @@ corners at 200 mVppd.
 | mismatch | 3.99 to 4.01 | 4.0028 | div, 10 samples | tt | extracted core | met |
 | startup | 3.99 to 4.01 | 4.0065 | power_up | ss_hot | extracted core | met |
 | stability | at least 45 deg | 102.4 deg | stability | ss_cold | extracted core | met |
-| model_agree | at most 20 % | 2.89 % | model | tt | model against extracted core | met |
+| model_agree | at most 20 % | 5.69 % | model | tt | model against extracted core | met |
 | div_2g5_slow (stretch) | 3.99 to 4.01 | 5.9153 | div | ss_hot | extracted core | missed (ss_cold 3.9932) |
-| model_sens_1g0 (stretch) | at most 100 mV | 20.42 mV | model | tt | model | met |
+| model_sens_1g0 (stretch) | at most 100 mV | 20.82 mV | model | tt | model | met |
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and LVS (20 devices,
 9 ports), extracts 197 fF of wiring, and its core bench reads core_div from 1.9974 to 2.0045 over the
@@ -89,9 +89,9 @@ Records outside CI, each named with its make target:
 | least dividing input (`make sensitivity`, doc/sensitivity.csv) | 25 to 100 mVppd at 11 of 12 points | at most 100 mVppd | missed at ss_hot, 2.5 GHz, where the chain does not divide |
 | mismatch, 30 samples at tt (`make mismatch`, doc/mismatch.md) | ratio worst 3.9980 at 1.0 GHz, 4.0044 at 2.0 GHz | | recorded |
 | crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9988 to 4.0053, phase margin at least 101.8 deg | | every case divides |
-| model's least dividing input (`make model-sensitivity`, doc/model_sensitivity.csv) | 3.21 to 89.69 mVppd at 11 of 12 points, none at ss_hot, 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, as on transistors |
-| model against transistors at 1.5 GHz (same run) | 2.89 % (tt), 0.15 % (ss_hot), 0.58 % (ff_hot) | at most 20 % | met |
-| model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 20.4 to 973 mVppd at 1.0 GHz, 3.21 to 74 at 1.5 GHz, 30.2 to 1141 at 2.0 GHz (tt) | | recorded |
+| model's least dividing input (`make model-sensitivity`, doc/model_sensitivity.csv) | 3.32 to 88.40 mVppd at 11 of 12 points, none at ss_hot, 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, as on transistors |
+| model against transistors at 1.5 GHz (same run) | 5.69 % (tt), 5.79 % (ss_hot), 3.93 % (ff_hot) | at most 20 % | met |
+| model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 20.8 to 959 mVppd at 1.0 GHz, 3.32 to 73 at 1.5 GHz, 30.8 to 1164 at 2.0 GHz (tt) | | recorded |
 
 ## Design notes
 
@@ -149,17 +149,17 @@ dividing clock, which comes from the buffer's own limiter with a sine in series 
 the first stage at its gates, one core run with no clock for its own frequency, and the wake bench.
 It then searches the whole chain on transistors for its least dividing input at 1.5 GHz to 5 %, runs
 the model's own search in Verilator, and prints agree_pct. A search run judges 16 output periods
-after 10 ns, so that the bench fits in CI. At tt (CI run) the model needs 3.21 mVppd at 1.5 GHz
-against 3.12 mVppd for the transistors (2.89 %), and 20.42 mVppd at 1.0 GHz. At tt 1.5 GHz lies
+after 10 ns, so that the bench fits in CI. At tt (CI run) the model needs 3.32 mVppd at 1.5 GHz
+against 3.14 mVppd for the transistors (5.69 %), and 20.82 mVppd at 1.0 GHz. At tt 1.5 GHz lies
 within 0.6 % of twice the core's own frequency (0.7456 GHz), so both figures are set by the seeded
 noise against the tolerance of the period.
 
 With the input coupling capacitors drawn at 1 x 1 um (`make model-fault`, doc/model_fault.md, at
 tt), the buffer's gain falls from between 5.9 and 7.8 to between 0.16 and 0.35, and the model's
-least dividing input rises from 20.4 to 973 mVppd at 1.0 GHz, from 3.21 to 74 mVppd at 1.5 GHz and
-from 30.2 to 1141 mVppd at 2.0 GHz, above the 200 mVppd of the division rows. On transistors the
-same slip fails div_2g0 at every corner, and the chain's own search at 1.5 GHz reads 190 mVppd,
-which the model then misses by 61 %.
+least dividing input rises from 20.8 to 959 mVppd at 1.0 GHz, from 3.32 to 73 mVppd at 1.5 GHz and
+from 30.8 to 1164 mVppd at 2.0 GHz, the first and last far above the 200 mVppd of the division rows.
+On transistors the same slip fails div_2g0 at every corner, and the chain's own search at 1.5 GHz
+reads 193 mVppd, which the model then misses by 62 %.
 
 ## Drawn core
 

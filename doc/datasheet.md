@@ -64,9 +64,9 @@ Min and max are taken over the five corners, and typ is the tt figure.
 | Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9975 | | 4.0028 | div | extracted core |
 | Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9969 | 4.0023 | 4.0065 | power_up | extracted core |
 | Phase margin of the self-bias loops (stability) | at least 45 deg | 102.4 deg | 113.5 deg | 118.5 deg | stability | extracted core |
-| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 2.89 % | | model | model, extracted core |
+| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 5.69 % | | model | model, extracted core |
 | Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9932 (ss_cold) | | 5.9153 (ss_hot), missed | div | extracted core |
-| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 20.42 mV | | model | model |
+| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 20.82 mV | | model | model |
 
 All inputs are 200 mVppd. The phase margin is that of the worst loop at each corner. Loops whose
 gain stays below one (the converter's differential loop and the buffer's common-mode loop) are
@@ -90,14 +90,14 @@ each point is an upper bound to within 25 mVppd. The lines are the model of `mak
 
 | fin | tt, sweep | tt, model | ss_hot, sweep | ss_hot, model | ff_hot, sweep | ff_hot, model |
 |---|---|---|---|---|---|---|
-| 1.0 GHz | 25 or less | 20.42 | 25 or less | 14.92 | 75 | 63.94 |
-| 1.5 GHz | 25 or less | 3.21 | 50 | 23.50 | 50 | 27.43 |
-| 2.0 GHz | 50 | 30.22 | 100 | 89.69 | 25 or less | 15.65 |
-| 2.5 GHz | 100 | 82.61 | none up to 200 | none up to 2000 | 100 | 85.05 |
+| 1.0 GHz | 25 or less | 20.82 | 25 or less | 15.43 | 75 | 64.87 |
+| 1.5 GHz | 25 or less | 3.32 | 50 | 24.66 | 50 | 28.79 |
+| 2.0 GHz | 50 | 30.81 | 100 | 88.40 | 25 or less | 16.04 |
+| 2.5 GHz | 100 | 83.82 | none up to 200 | none up to 2000 | 100 | 87.13 |
 
 All figures are in mVppd. The model bench also searches the chain on transistors at 1.5 GHz to 5 %
-with its own shorter window, and finds 3.12 (tt), 23.53 (ss_hot) and 27.59 mVppd (ff_hot), against
-which the model reads 2.89, 0.15 and 0.58 % apart.
+with its own shorter window, and finds 3.14 (tt), 23.31 (ss_hot) and 27.70 mVppd (ff_hot), against
+which the model reads 5.69, 5.79 and 3.93 % apart.
 
 Near 1.5 GHz at tt the core's own oscillation (0.7456 GHz, model bench) lies within 0.6 % of half the
 input frequency, so the chain divides from a few millivolts. There the least dividing input is set
@@ -163,10 +163,10 @@ writes the parameters into `prescaler_parameters.svh` and builds the model with 
 
 | fin | Gain (pins to core) | Clock limit | Least clock | Model's least input |
 |---|---|---|---|---|
-| 1.0 GHz | 7.78 | 0.829 Vppd | 0.153 Vppd | 20.42 mVppd |
-| 1.5 GHz | 7.30 | 0.828 Vppd | 0.0227 Vppd | 3.21 mVppd |
-| 2.0 GHz | 6.60 | 0.824 Vppd | 0.189 Vppd | 30.22 mVppd |
-| 2.5 GHz | 5.89 | 0.815 Vppd | 0.422 Vppd | 82.61 mVppd |
+| 1.0 GHz | 7.78 | 0.829 Vppd | 0.156 Vppd | 20.82 mVppd |
+| 1.5 GHz | 7.30 | 0.828 Vppd | 0.0235 Vppd | 3.32 mVppd |
+| 2.0 GHz | 6.60 | 0.824 Vppd | 0.193 Vppd | 30.81 mVppd |
+| 2.5 GHz | 5.89 | 0.815 Vppd | 0.426 Vppd | 83.82 mVppd |
 
 The core's own frequency is 0.7456 GHz and the wake-up delay 6.60 ns. The pins see 0.963 (2.5 GHz) to
 0.978 (1.0 GHz) of the source EMF.
@@ -176,14 +176,14 @@ model's own search:
 
 | Figure at 1.5 GHz, tt | Value |
 |---|---|
-| Least dividing input, transistors (whole chain, extracted core) | 3.115 mVppd |
-| Clock at the core at that input, transistors | 0.0226 Vppd |
-| Least dividing input, model | 3.205 mVppd |
-| agree_pct = 100 abs(model / transistors - 1) | 2.89 % (limit 20 %) |
+| Least dividing input, transistors (whole chain, extracted core) | 3.137 mVppd |
+| Clock at the core at that input, transistors | 0.0227 Vppd |
+| Least dividing input, model | 3.315 mVppd |
+| agree_pct = 100 abs(model / transistors - 1) | 5.69 % (limit 20 %) |
 
-The model's sensitivity is 20.42 mVppd at 1.0 GHz against the stretch target of 100 mVppd. With the
+The model's sensitivity is 20.82 mVppd at 1.0 GHz against the stretch target of 100 mVppd. With the
 input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the model bench at tt reads
-973, 74 and 1141 mVppd at 1.0, 1.5 and 2.0 GHz (`make model-fault`, doc/model_fault.md).
+959, 73 and 1164 mVppd at 1.0, 1.5 and 2.0 GHz (`make model-fault`, doc/model_fault.md).
 
 ## Layout
 

@@ -213,8 +213,17 @@ whole chain at its least dividing input puts 0.0226 Vppd there, and model_agree 
 of 27 min 4 s). The core runs are now clocked by the limiter itself, its gates driven in series with
 the outputs of the buffer's first stage, whose input pins are grounded. The first stage gives the
 limiter its bias and source resistance, and the limiter gives the core its clock common mode at every
-corner. The core now divides from 0.0227 Vppd at 1.5 GHz, tt, and model_agree reads 2.89 % (make
-model-sensitivity, tt).
+corner. The core then divided from 0.0227 Vppd at 1.5 GHz, tt, and model_agree read 2.89 % (make
+model-sensitivity, tt, the run before the fix of the next entry).
+
+**The limiter's core runs took CI past 30 minutes.** With the limiter in the core runs the core search
+started from 0.002 Vppd at the limiter's gates, which needed a fifth round of core runs, and the chain
+search's rounds of two runs waited for threads behind the core runs. The model bench was the last
+bench of the chain's run to end, and `.ci/run` took 31 min 59 s. The core search now starts from
+0.004 Vppd at the gates (about 0.008 Vppd of clock at the core at tt, under its least clock of 0.0235
+Vppd at 1.5 GHz), and the chain search takes three points a round, so each search ends in four rounds.
+The model bench alone at tt took 5 min 57 s in place of 7 min 52 s (signoff sim, 8 cores). The
+coarser steps moved model_agree at tt to 5.69 % (make model-sensitivity, tt).
 
 **Verilator multiplied $realtime as an integer.** In the model's first testbench `fin * $realtime`
 was evaluated with $realtime cut to whole seconds, so the input sine stayed at 0 V (Verilator 5.046).

@@ -2,7 +2,7 @@
 
 | Figure | Clean | Coupling capacitors at 1 x 1 um |
 |---|---|---|
-| agree_pct | 2.89 | 60.98 |
+| agree_pct | 5.69 | 62.07 |
 | clock_limit_1g0_vppd | 0.8292 | 6.4031 |
 | clock_limit_1g5_vppd | 0.828 | 0.0729 |
 | clock_limit_2g0_vppd | 0.8239 | 0.4431 |
@@ -16,14 +16,14 @@
 | input_fraction_1g5 | 0.9725 | 0.9998 |
 | input_fraction_2g0 | 0.9677 | 0.9996 |
 | input_fraction_2g5 | 0.9635 | 0.9995 |
-| least_clock_1g0_vppd | 0.15321 | 0.1544 |
-| least_clock_1g5_vppd | 0.02268 | 0.02475 |
-| least_clock_2g0_vppd | 0.18925 | 0.18865 |
-| least_clock_2g5_vppd | 0.42173 | 0.42527 |
-| sens_1g0_mv | 20.423 | 973.001 |
-| sens_1g5_mv | 3.205 | 74.277 |
-| sens_2g0_mv | 30.216 | 1141.35 |
-| sens_2g5_mv | 82.614 | none |
-| transistor_clock_1g5_vppd | 0.02258 | 0.0335 |
-| transistor_sens_1g5_mv | 3.115 | 190.337 |
+| least_clock_1g0_vppd | 0.1561 | 0.15251 |
+| least_clock_1g5_vppd | 0.02347 | 0.02437 |
+| least_clock_2g0_vppd | 0.19258 | 0.19133 |
+| least_clock_2g5_vppd | 0.42649 | 0.42573 |
+| sens_1g0_mv | 20.822 | 958.987 |
+| sens_1g5_mv | 3.315 | 73.207 |
+| sens_2g0_mv | 30.806 | 1163.64 |
+| sens_2g5_mv | 83.822 | none |
+| transistor_clock_1g5_vppd | 0.02274 | 0.03396 |
+| transistor_sens_1g5_mv | 3.137 | 192.991 |
 | wake_delay_ns | 6.601 | 121.751 |
