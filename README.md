@@ -37,7 +37,7 @@ between the blocks.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 27 min 4 s given under Commands. Every bench simulates the extracted
+clone in the run of 27 min 44 s given under Commands. Every bench simulates the extracted
 travelling-wave core (see Drawn core) and the other blocks as schematic netlists with junction areas
 and wire estimates. The worst value over the corners of each row is given. Ratios differ from 4 by
 the period jitter that the seeded noise sources of the benches cause, 0.40 to 0.97 ps rms over the
@@ -206,7 +206,9 @@ The records are made outside CI, each from `signoff sim` runs; `JOBS=N` sets the
 division sweeps use. `make test` runs the unit tests beside the sign-off runs, and starts the core's
 configuration once the chain's run has reached its planted faults, which leave most cores idle.
 `.ci/run` runs `make test` on a fresh clone; with an empty HOME on 8 cores the last run took
-27 min 4 s, and two runs before it with the same figures 21 min 44 s and 24 min 21 s.
+27 min 44 s. Three earlier runs, before the model bench's core runs were clocked by the buffer's
+limiter, took 21 min 44 s, 24 min 21 s and 27 min 4 s, and the first run with the limiter 31 min
+59 s (doc/failures.md, Model bench).
 
 ## Tools
 
