@@ -17,7 +17,7 @@ $(PYTHON):
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
 
 sim: $(PYTHON) layout
-	signoff sim signoff/prescaler.toml div --corner tt --samples 0
+	signoff sim signoff/prescaler.toml div --corner tt --samples 0 --at mc=0
 
 design: $(PYTHON)
 	$(PYTHON) design/twdiv_design.py
@@ -35,30 +35,30 @@ picture: layout
 
 # records outside CI, each from one signoff sim run on JOBS cores
 JOBS ?= $(shell nproc)
-SENSITIVITY_FIN := 1e9,1.5e9,2e9,2.5e9
-SENSITIVITY_VID := 0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_1v62_low_rc,ff_hot_1v62_high_rc,ff_cold_high_rc
 
-# signoff sim exits non-zero when a row is missed, which the low amplitudes of a sweep are meant to
-# show, so its status is ignored and the record script fails on a run that printed nothing usable
+# each point's least dividing input by bisection, every run a signoff sim call of its own
 sensitivity: $(PYTHON) layout
-	-signoff sim signoff/prescaler.toml div --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) \
-		--at fin=$(SENSITIVITY_FIN) --at vid=$(SENSITIVITY_VID) --out build/sensitivity
-	$(PYTHON) meas/sweeps.py sensitivity build/sensitivity > build/sensitivity.csv
+	@rm -rf build/sensitivity
+	$(PYTHON) meas/sweeps.py window build/sensitivity --config design/sensitivity.toml --jobs $(JOBS) \
+		> build/sensitivity.csv
 	mv build/sensitivity.csv doc/sensitivity.csv
 
 mismatch: $(PYTHON) layout
-	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 -j $(JOBS) --at fin=1e9,2e9 --at vid=0.2 \
+	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 -j $(JOBS) --at fin=1e9,2e9 --at vid=0.2 --at mc=0 \
 		--out build/mismatch
 	$(PYTHON) meas/sweeps.py mismatch build/mismatch > build/mismatch.md
 	mv build/mismatch.md doc/mismatch.md
 
 # the stability deck takes no input signal, so it runs on its own
 crossings: $(PYTHON) layout
-	-signoff sim design/crossings.toml div wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-		--at fin=1e9,2e9 --at vid=0.2 --out build/crossings
+	-signoff sim design/crossings.toml div --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+		--at fin=1e9,2e9 --at vid=0.2 --at mc=0 --out build/crossings
+	-signoff sim design/crossings.toml wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+		--at fin=1e9,2e9 --at vid=0.2 --out build/crossings-wake
 	-signoff sim design/crossings.toml stability --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings-stability
-	$(PYTHON) meas/sweeps.py crossings build/crossings build/crossings-stability > build/crossings.md
+	$(PYTHON) meas/sweeps.py crossings build/crossings build/crossings-stability --wake build/crossings-wake \
+		> build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
 # waveforms for the datasheet's plots, from one signoff sim run at tt
@@ -76,10 +76,12 @@ plots: $(PYTHON)
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) meas/plots.py
 
-# the model bench at tt, ss_hot and ff_hot for the datasheet's sensitivity plot
+# the model bench at tt, ss_hot and ff_hot against the transistor window of make sensitivity
 model-sensitivity: $(PYTHON) layout
-	-signoff sim signoff/prescaler.toml model --corner tt,ss_hot,ff_hot -j 1 --out build/model-sensitivity
-	$(PYTHON) meas/sweeps.py model build/model-sensitivity > build/model_sensitivity.csv
+	-MODEL_JOBS=$(JOBS) signoff sim signoff/prescaler.toml model --corner tt,ss_hot,ff_hot -j 1 \
+		--out build/model-sensitivity
+	$(PYTHON) meas/sweeps.py model build/model-sensitivity --transistor doc/sensitivity.csv \
+		> build/model_sensitivity.csv
 	mv build/model_sensitivity.csv doc/model_sensitivity.csv
 
 # the model bench at tt on a clone of the last commit with the planted input-buffer slip, set beside

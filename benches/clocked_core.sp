@@ -27,10 +27,10 @@ vpdin pdin 0 {vdd}
 xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 
 * the chain with its buffer split at the limiter's gates
-xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias
+xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb ready presc_bias
 xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv
 xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv
-xcml2cmos vdd 0 op on pd pdb out presc_cml2cmos
+xcml2cmos vdd 0 op on pd pdb ready out presc_cml2cmos
 cload out 0 20f
 
 * wire estimates of the top
@@ -50,10 +50,10 @@ cwire_on on 0 5f
 cwire_out out 0 5f
 
 * seeded noise, sized as in the division bench
-inoise13 i1 i3 dc 0 trrandom(2 5p 0 4.5u 0)
-inoise24 i2 i4 dc 0 trrandom(2 5p 0 4.5u 0)
-inoisemaster xmsdiv.mp xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
-inoiseslave op on dc 0 trrandom(2 5p 0 2.9u 0)
+inoise13 i1 i3 dc 0 trrandom(2 5p 0 2.23u 0)
+inoise24 i2 i4 dc 0 trrandom(2 5p 0 2.23u 0)
+inoisemaster xmsdiv.mp xmsdiv.mn dc 0 trrandom(2 5p 0 1.46u 0)
+inoiseslave op on dc 0 trrandom(2 5p 0 1.46u 0)
 
 .control
 set num_threads=1

@@ -18,6 +18,9 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
+* 4kT/R of each 50 ohm, sized as in the division bench
+inoisesourcep sourcep inp dc 0 trrandom(2 5p 0 5.76u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 5p 0 5.76u 0)
 
 * power-down held low through a kit inverter
 vpdin pdin 0 {vdd}
@@ -28,8 +31,9 @@ xdut vdd 0 inp inn ibias pd out prescaler
 cload out 0 20f
 
 * seeded noise, sized as in the division bench
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 5p 0 2.81u 0)
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 2.23u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 2.23u 0)
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
 prescaler division, whole chain with pd low
-.param fin=2e9 vid=0.2 settle=40n periods=50
+.param fin=2e9 vid=0.2 settle=40n periods=50 mc=0
 .csparam fin={fin}
+* the chain has no modulus input yet, so mc reaches only the control block
+.csparam modulus={mc}
 .csparam settle={settle}
 .csparam periods={periods}
 .include $ROOT/cells/prescaler.spice
@@ -17,6 +19,11 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
+* 4kT/R of each 50 ohm, 0.288 mV / 50 ohm held for 5 ps (design/noise.py)
+* The noise is the Norton current across each resistor, not a voltage in series with it, because
+* every step of a trrandom voltage at the pins restarted ngspice on femtosecond steps (wake, tt).
+inoisesourcep sourcep inp dc 0 trrandom(2 5p 0 5.76u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 5p 0 5.76u 0)
 
 * power-down held low through a kit inverter
 vpdin pdin 0 {vdd}
@@ -25,13 +32,19 @@ xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 xdut vdd 0 inp inn ibias pd out prescaler
 cload out 0 20f
 
-* seeded noise across the core's drain pairs
-* 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/(2 x 5 ps)) = 4.5 uA
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
-* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 2.9 uA (design/noise.py)
-inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.9u 0)
+* seeded noise
+* trrandom takes no seed of its own, so every source draws its own values from the run's generator,
+* which the corner header seeds. A source across a pair moves the pair's difference twice over, so
+* each carries a quarter of the two nodes' summed density (design/noise.py).
+* the input pair at balance, 2 x (4kT/RL + 4kT gm) at tt, gives 2.81 uA across the first stage
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 5p 0 2.81u 0)
+* across the core's drain pairs
+* 2 x 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/4/(2 x 5 ps)) = 2.23 uA
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 2.23u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 2.23u 0)
+* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 1.46 uA
+inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 1.46u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 1.46u 0)
 
 .control
 set num_threads=1

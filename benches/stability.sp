@@ -14,8 +14,8 @@ vcm cm 0 {vdd-0.3}
 rp cm cp 1k
 rn cm cn 1k
 xheader vdd 0 pd vsup presc_cml2cmos_header
-xa vdd 0 vsup pd cp ina outa fba inb outb drive presc_cml2cmos_stage
-xb vdd 0 vsup pd cn inb outb fbb ina outa dummy presc_cml2cmos_stage
+xa vdd 0 vsup pd pd cp ina outa fba inb outb drive presc_cml2cmos_stage
+xb vdd 0 vsup pd pd cn inb outb fbb ina outa dummy presc_cml2cmos_stage
 cload drive 0 20f
 cwire_drive drive 0 10f
 cwire_dummy dummy 0 10f
@@ -50,7 +50,7 @@ idmi2 0 fbdmi2 dc 0 ac 1 180
 * Each copy has its own bias block, sources, second stage and core, so the two injections do not couple.
 vbench bench 0 {vdd}
 ibiasv bench ibiasv 100u
-xbiasv vdd 0 ibiasv 0 nb_inv nb_twv nb_msv pdbv presc_bias
+xbiasv vdd 0 ibiasv 0 nb_inv nb_twv nb_msv pdbv readyv presc_bias
 rsourcepv inpv 0 50
 rsourcenv innv 0 50
 xinbufv vdd 0 inpv innv nb_inv firstpv firstnv tapv commonv presc_inbuf_stage
@@ -61,7 +61,7 @@ xtwdivv vdd 0 ckpv cknv nb_twv i1v i2v i3v i4v presc_twdiv
 vinbufv commonv tapv dc 0 ac 1
 
 ibiasi bench ibiasi 100u
-xbiasi vdd 0 ibiasi 0 nb_ini nb_twi nb_msi pdbi presc_bias
+xbiasi vdd 0 ibiasi 0 nb_ini nb_twi nb_msi pdbi readyi presc_bias
 rsourcepi inpi 0 50
 rsourceni inni 0 50
 xinbufi vdd 0 inpi inni nb_ini firstpi firstni tapi commoni presc_inbuf_stage

@@ -16,6 +16,9 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
+* 4kT/R of each 50 ohm, sized as in the division bench
+inoisesourcep sourcep inp dc 0 trrandom(2 5p 0 5.76u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 5p 0 5.76u 0)
 
 * pd falls at 60 ns, driven through a kit inverter from 200 ps edges
 vpdin pdin 0 pwl(0 0 60n 0 60.2n {vdd})
@@ -24,12 +27,13 @@ xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 xdut vdd 0 inp inn ibias pd out prescaler
 cload out 0 20f
 
-* seeded noise across the core's drain pairs, sized as in the division bench
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 4.5u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 4.5u 0)
-* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 2.9 uA (design/noise.py)
-inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 2.9u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 2.9u 0)
+* seeded noise across the input pair and the core's drain pairs, sized as in the division bench
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 5p 0 2.81u 0)
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 2.23u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 2.23u 0)
+* and across both latches
+inoisemaster xdut.xmsdiv.mp xdut.xmsdiv.mn dc 0 trrandom(2 5p 0 1.46u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 1.46u 0)
 
 .control
 set num_threads=1

@@ -27,16 +27,41 @@ xreptail reptail nb_ms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as
 cwire_cbias cbias vss 5f
 
 * phase summing
-* 62 fF, twice the 30 to 35 fF left on each summing node, passes 0.78 to 0.80 of the phases. A
-* drain sees 12 to 14 fF at the steps where its partner phase moves with it and the whole 53 to
-* 71 fF where the two move apart (small-signal at the crossing, ff_hot to ss_cold).
-xc1 i1 sum12 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2 i2 sum12 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc3 i3 sum34 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc4 i4 sum34 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-* 36 kohm gives a coupling time constant of 5.9 ns at ff_hot and 8.7 ns at ss_cold
-xrb12 cbias sum12 vss sky130_fd_pr__res_high_po_0p35 l=35.16
-xrb34 cbias sum34 vss sky130_fd_pr__res_high_po_0p35 l=35.16
+* Each drain carries one small capacitor, and the phases are summed on the buffer's gates before
+* any device limits them. A drain sees the whole 14.4 fF where its two summed phases move apart
+* and -7.6 to +8.9 fF where they move together (drain load table of twdiv_design.py, ss_hot).
+xcs1 i1 g12 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcs2 i2 g12 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcs3 i3 g34 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcs4 i4 g34 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* 150 kohm rests the gates on the clock bias, whose current density they share, with a time
+* constant of 5.3 ns at ff_cold and 5.5 ns at ff_hot (ac of the divider alone)
+xrg12 cbias g12 vss sky130_fd_pr__res_high_po_0p35 l=160
+xrg34 cbias g34 vss sky130_fd_pr__res_high_po_0p35 l=160
+* about 80 um from the capacitors beside the core
+cwire_g12 g12 vss 11f
+cwire_g34 g34 vss 11f
+
+* summing buffer
+* 3 x the diode, 0.3 mA. The g34 device draws from buf12, so buf12 rises with i1 + i2.
+* 2.0 kohm loads leave 0.29 Vppd of latch clock at the end of a half period, where 1.2 kohm left
+* 0.19 (div, ff_hot, 1.0 GHz, vid 0.2, latch_clock_end_vppd)
+xsbtail sbtail nb_ms vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
+xsb12 buf34 g12 sbtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsb34 buf12 g34 sbtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xrbuf12 vdd buf12 vss sky130_fd_pr__res_high_po_2p85 l=16.29
+xrbuf34 vdd buf34 vss sky130_fd_pr__res_high_po_2p85 l=16.29
+cwire_sbtail sbtail vss 3f
+cwire_buf12 buf12 vss 5f
+cwire_buf34 buf34 vss 5f
+
+* latch clock coupling
+* 7.6 um, the area of the two 62 fF capacitors it replaces. 43 kohm gives a time constant of
+* 5.3 ns at ff_cold and 5.6 ns at ff_hot (ac of the divider alone), where 36 kohm gave 4.7 ns.
+xc12 buf12 sum12 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xc34 buf34 sum34 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xrb12 cbias sum12 vss sky130_fd_pr__res_high_po_0p35 l=42
+xrb34 cbias sum34 vss sky130_fd_pr__res_high_po_0p35 l=42
 * bottom plates and wiring
 cwire_sum12 sum12 vss 8f
 cwire_sum34 sum34 vss 8f

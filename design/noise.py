@@ -9,6 +9,29 @@ def pair_density(resistance, transconductance, temperature=300.0, gamma=1.0):
     return 2 * thermal / resistance + thermal * gamma * transconductance
 
 
+def amplifier_density(resistance, transconductance, temperature=300.0, gamma=1.0):
+    # a linear pair at balance, where both devices conduct, in A^2/Hz
+    thermal = 4 * BOLTZMANN * temperature
+    return 2 * (thermal / resistance + thermal * gamma * transconductance)
+
+
+def resistor_voltage_density(resistance, temperature=300.0):
+    # in V^2/Hz, for a source in series with the resistor
+    return 4 * BOLTZMANN * temperature * resistance
+
+
+def resistor_current_density(resistance, temperature=300.0):
+    # in A^2/Hz, the same noise as a current across the resistor
+    return 4 * BOLTZMANN * temperature / resistance
+
+
+def floating_density(total):
+    # A current source across two nodes moves their difference by twice its value, while the
+    # physical noise currents of the two nodes add in power, so the floating source carries a
+    # quarter of their summed density.
+    return total / 4
+
+
 def trrandom_sigma(density, step):
     # a white current of density S held for steps of ts has variance S / (2 ts)
     return math.sqrt(density / (2 * step))
@@ -19,13 +42,35 @@ PAIRS = {
     "latch output pair": (1200.0, 3.5e-3),
 }
 
+# first stage of the input buffer, op of the chain at tt with the pins at rest: each device carries
+# 0.58 mA at a gm of 8.5 mS, and its load drops 0.58 V, so 1.0 kohm with the resistor heads
+AMPLIFIERS = {
+    "input pair": (1000.0, 8.5e-3),
+}
+
+SOURCES = {
+    "50 ohm source": 50.0,
+}
+
 
 def main():
     step = 5e-12
     for name, (resistance, transconductance) in PAIRS.items():
         density = pair_density(resistance, transconductance)
+        sigma = trrandom_sigma(floating_density(density), step)
+        print(f"{name}: S = {density:.3g} A^2/Hz, sigma = {sigma * 1e6:.2f} uA across the pair at ts = "
+              f"{step * 1e12:.0f} ps")
+    for name, (resistance, transconductance) in AMPLIFIERS.items():
+        density = amplifier_density(resistance, transconductance)
+        sigma = trrandom_sigma(floating_density(density), step)
+        print(f"{name}: S = {density:.3g} A^2/Hz, sigma = {sigma * 1e6:.2f} uA across the pair at ts = "
+              f"{step * 1e12:.0f} ps")
+    for name, resistance in SOURCES.items():
+        voltage = trrandom_sigma(resistor_voltage_density(resistance), step)
+        density = resistor_current_density(resistance)
         sigma = trrandom_sigma(density, step)
-        print(f"{name}: S = {density:.3g} A^2/Hz, sigma = {sigma * 1e6:.2f} uA at ts = {step * 1e12:.0f} ps")
+        print(f"{name}: S = {density:.3g} A^2/Hz, sigma = {sigma * 1e6:.2f} uA across it "
+              f"({voltage * 1e3:.3f} mV in series) at ts = {step * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":

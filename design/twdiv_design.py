@@ -27,21 +27,22 @@ CLOCK_WIDTH, CLOCK_LENGTH = 12e-6, 0.15e-6
 
 # drain load
 # The core's own drain (capbd + cgdo) is about 14 fF and its wiring in the drawn core 20 fF
-# (19.5 to 20.7 fF on i1 to i4 in the extracted netlist). The divider sums two phases through a
-# capacitor each into the gates of its clocked pairs. While the two phases move together, a
-# drain sees its capacitor in series with the rest of the summing node; while they move apart,
-# the summing node stays put and the drain sees the whole capacitor. tsc is taken with the light
-# load and the step delay with the heavy one.
+# (19.5 to 20.7 fF on i1 to i4 in the extracted netlist), and the top adds 2 fF of estimated
+# wire to the divider's summing capacitors beside the core. The divider's share depends on the step: in steps 0 and 2 the two phases
+# of each summed side move apart and each drain sees its whole summing capacitor, in steps 1 and
+# 3 they move together and the summing node drags the drain that moves less. main() measures
+# the divider's share of each drain in each step with presc_msdiv itself (divider_loads) and
+# takes tsc with the light step and the step delay with the heavy one. The defaults below are
+# that table's figures at ss_hot, the light one being its mean over a step.
 OWN_CAPACITANCE = 14e-15
 WIRING_CAPACITANCE = 20e-15
-# 5.4 x 5.4 um MIM
-SUMMING_CAPACITANCE = 62e-15
-# 24 um of clocked lvt gate (8 um track and 16 um hold) and 8 fF of wiring
-SUMMING_NODE = 24e-6 * 37.0e-15 / CORE_WIDTH + 8e-15
-SUMMING_LIGHT = SUMMING_CAPACITANCE * SUMMING_NODE / (2 * SUMMING_CAPACITANCE + SUMMING_NODE)
-SUMMING_HEAVY = SUMMING_CAPACITANCE
-LIGHT_CAPACITANCE = OWN_CAPACITANCE + WIRING_CAPACITANCE + SUMMING_LIGHT
-HEAVY_CAPACITANCE = OWN_CAPACITANCE + WIRING_CAPACITANCE + SUMMING_HEAVY
+TOP_WIRING_CAPACITANCE = 2e-15
+CORE_DRAIN_CAPACITANCE = OWN_CAPACITANCE + WIRING_CAPACITANCE + TOP_WIRING_CAPACITANCE
+DIVIDER_LIGHT = 0.7e-15
+DIVIDER_HEAVY = 14.4e-15
+DIVIDER_LIMIT = 15e-15
+LIGHT_CAPACITANCE = CORE_DRAIN_CAPACITANCE + DIVIDER_LIGHT
+HEAVY_CAPACITANCE = CORE_DRAIN_CAPACITANCE + DIVIDER_HEAVY
 
 # clock and timing targets
 # Clock at T5 and T6 from 200 mVppd at 1.0 GHz (div bench on the extracted core, clock_swing_vppd).
@@ -52,8 +53,9 @@ CLOCK_LIMIT = 0.8
 # 1.3 admits r = 0.40, which stalled the transistor core at ff_hot, 1.0 GHz and 100 mVppd
 TSC_MARGIN = 2.0
 DESIGN_FREQUENCY = 1.0e9
-STEP_FREQUENCY = 2.0e9
-STEP_LIMIT = 250e-12
+# 80 % of the half period at 2.5 GHz, the stretch row at the slow corners
+STEP_FREQUENCY = 2.5e9
+STEP_LIMIT = 160e-12
 SLOW_CORNERS = ("ss_cold", "ss_hot")
 # ff_hot has the shortest tsc in this model, ff_cold the shortest ts
 FAST_CORNERS = ("ff_cold", "ff_hot")
@@ -194,6 +196,17 @@ def clock_amplitude(corner, swing=None):
     return (CLOCK_SWING[corner] if swing is None else swing) / 2
 
 
+# 20 to 80 % time of ckp - ckn at 1.0 GHz from 100 mVppd (div bench, extracted core, 0.52 and
+# 0.45 Vppd of clock). The limited clock switches far faster than the sine of the same swing that
+# switching_time() assumes, which at ff_hot never leaves the clocked pair's window.
+MEASURED_EDGE = {"ff_cold": 160e-12, "ff_hot": 181e-12}
+
+
+def measured_switching_time(corner):
+    """Linear tail ramp with the measured clock edge's 20 to 80 % time."""
+    return MEASURED_EDGE[corner] / 0.6
+
+
 def switching_time(corner, frequency, swing=None):
     # The clocked pair steers all of I once |A sin(wt)| exceeds its window sqrt(2) Vov5, with
     # Vov5 = sqrt(I / k5) at balance. The tails therefore move only while
@@ -226,8 +239,9 @@ class Core:
         self.ring = factor * ring
         self.gain = core_gain(corner)
         self.matrix = admittance(self.load, self.ring, ratio)
-        self.capacitance = np.array([drain_capacitance] * 4 + [LVT[corner]["c_gate"]] * 4)
-        self.tau = self.load * drain_capacitance
+        drains = np.broadcast_to(np.asarray(drain_capacitance, dtype=float), (4,))
+        self.capacitance = np.concatenate((drains, [LVT[corner]["c_gate"]] * 4))
+        self.tau = self.load * drains.max()
         # gds is taken to the mean drain level and scales with the device current
         self.gds_per_amp = LVT[corner]["gds"] / (TAIL_CURRENT / 2)
         self.mean_drain = -TAIL_CURRENT * self.load / 4
@@ -379,20 +393,38 @@ STACK_DEVICES = {
     "tail": ("xtwdiv.xtail", "sky130_fd_pr__nfet_01v8", "xtwdiv.tail", "0"),
     "t5": ("xtwdiv.xt5", "sky130_fd_pr__nfet_01v8_lvt", "xtwdiv.source13", "xtwdiv.tail"),
     "latch_tail": ("xmsdiv.xtailm", "sky130_fd_pr__nfet_01v8", "xmsdiv.tailm", "0"),
+    "summing_tail": ("xmsdiv.xsbtail", "sky130_fd_pr__nfet_01v8", "xmsdiv.sbtail", "0"),
 }
 
 
-def stack_deck(corner=STACK_CORNER, pdk_root=None, root=ROOT):
+def model_includes(corner, pdk_root=None):
     models = Path(pdk_root or os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
     process, rescap = corner["process"], corner["rescap"]
-    lines = [f"* core stack at {corner['name']}",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    # the kit names its nominal resistor and capacitor corner "typical" in rescap/
+    pair = "typical" if rescap == "nom" else rescap
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     for name in (f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
                  f"continuous/parameters_cap_{rescap}.spice", "continuous/models_global.spice",
                  "continuous/models_fet.spice", "continuous/models_resistors.spice",
                  "continuous/models_capacitors.spice", f"corners/{process}.spice",
-                 f"rescap/res_{rescap}__cap_{rescap}.spice"):
+                 f"rescap/res_{pair}__cap_{pair}.spice"):
         lines.append(f".include {models / name}")
+    return lines
+
+
+def bias_instance(suffix="", root=ROOT):
+    """presc_bias instance whose nets are named after its ports, vss on ground, vdd and pd shared."""
+    for line in (root / "cells" / "presc_bias.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "presc_bias"]:
+            nets = ["0" if port == "vss" else port if port in ("vdd", "pd") else port + suffix
+                    for port in words[2:]]
+            return " ".join([f"xbias{suffix}"] + nets + ["presc_bias"])
+    raise RuntimeError("cells/presc_bias.spice has no presc_bias subcircuit")
+
+
+def stack_deck(corner=STACK_CORNER, pdk_root=None, root=ROOT):
+    lines = [f"* core stack at {corner['name']}"] + model_includes(corner, pdk_root)
     for cell in STACK_CELLS:
         lines.append(f".include {root / 'cells' / (cell + '.spice')}")
     lines += [
@@ -403,7 +435,7 @@ def stack_deck(corner=STACK_CORNER, pdk_root=None, root=ROOT):
         "vpd pd 0 0",
         "rsourcep inp 0 50",
         "rsourcen inn 0 50",
-        "xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias",
+        bias_instance(root=root),
         "xinbuf vdd 0 inp inn nb_in ckp ckn presc_inbuf",
         "xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv",
         "xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv",
@@ -451,15 +483,19 @@ def stack_names():
     return names
 
 
-def stack_operating_point(corner=STACK_CORNER):
+def run_deck(text, name):
     with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "stack.sp"
-        deck.write_text(stack_deck(corner))
+        deck = Path(folder) / name
+        deck.write_text(text)
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                                 text=True, timeout=120)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on the stack deck: {result.stderr.strip()[-400:]}")
-    return parse_printed(result.stdout, stack_names())
+        raise RuntimeError(f"ngspice failed on {name}: {result.stderr.strip()[-400:]}")
+    return result.stdout
+
+
+def stack_operating_point(corner=STACK_CORNER):
+    return parse_printed(run_deck(stack_deck(corner), "stack.sp"), stack_names())
 
 
 def stack_rows(values, headroom=HEADROOM):
@@ -469,6 +505,81 @@ def stack_rows(values, headroom=HEADROOM):
         needed = values[f"{device}_vdsat"] + headroom
         rows.append((device, values[f"{device}_vds"], needed, values[f"{device}_vds"] - needed))
     return rows
+
+
+# divider load on the drains
+
+# the sign-off corners, resistors and capacitors as in the kit's corner pairs
+CORNERS = {
+    "tt": dict(name="tt", process="tt", vdd=1.8, temp=27, rescap="nom"),
+    "ss_cold": STACK_CORNER,
+    "ss_hot": dict(name="ss_hot", process="ss", vdd=1.62, temp=85, rescap="high"),
+    "ff_cold": dict(name="ff_cold", process="ff", vdd=1.98, temp=-20, rescap="low"),
+    "ff_hot": dict(name="ff_hot", process="ff", vdd=1.98, temp=85, rescap="low"),
+}
+LOAD_CORNERS = ("ss_hot", "ff_cold", "ff_hot")
+LOAD_FREQUENCY = 2.0e9
+
+
+def step_drains(corner, step, ratio=RATIO):
+    """Drain voltages below vdd halfway through a step, and their change over the step."""
+    factor = RESISTOR_FACTOR[corner]
+    start = ladder(wave_state(step), factor * LOAD_RESISTANCE, factor * RING_RESISTANCE, ratio)[:4]
+    stop = ladder(wave_state(step + 1), factor * LOAD_RESISTANCE, factor * RING_RESISTANCE, ratio)[:4]
+    return (start + stop) / 2, stop - start
+
+
+def load_deck(corner, pdk_root=None, root=ROOT, ratio=RATIO):
+    """One presc_msdiv with its own bias for each step, its drains driven by the step's changes.
+    The load of a drain is the charge it delivers per volt of its own change."""
+    lines = [f"* divider load at {corner['name']}"] + model_includes(corner, pdk_root)
+    for cell in ("presc_bias", "presc_msdiv"):
+        lines.append(f".include {root / 'cells' / (cell + '.spice')}")
+    vdd = corner["vdd"]
+    lines += [f".temp {corner['temp']}", f"vdd vdd 0 {vdd}", f"vbench bench 0 {vdd}", "vpd pd 0 0"]
+    measures = []
+    for step in range(4):
+        suffix = f"_{step}"
+        levels, changes = step_drains(corner["name"], step, ratio)
+        lines += [f"ibias{suffix} bench ibias{suffix} 100u", bias_instance(suffix, root)]
+        for drain in range(4):
+            lines.append(f"vi{drain + 1}{suffix} i{drain + 1}{suffix} 0 dc {vdd + levels[drain]:.4f} "
+                         f"ac {changes[drain]:.4f}")
+            measures.append((f"load{drain + 1}{suffix}", f"vi{drain + 1}{suffix}", changes[drain]))
+        drains = " ".join(f"i{drain + 1}{suffix}" for drain in range(4))
+        lines.append(f"xmsdiv{suffix} vdd 0 {drains} nb_ms{suffix} op{suffix} on{suffix} presc_msdiv")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
+    for name, source, change in measures:
+        lines += [f"let {name} = imag(-i({source}))/(2*pi*{LOAD_FREQUENCY:g}*{change:.4f})",
+                  f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_names():
+    return [f"load{drain}_{step}" for step in range(4) for drain in range(1, 5)]
+
+
+def load_table(values):
+    """Divider load of each drain (columns i1 to i4) in each step (rows)."""
+    return np.array([[values[f"load{drain}_{step}"] for drain in range(1, 5)] for step in range(4)])
+
+
+def model_drains(table, step):
+    """A step's loads in the order of the model's drains, whose step 0 moves C1 and C2 as this
+    step moves its own first two drains."""
+    return np.array([table[step, (drain + step) % 4] for drain in range(4)])
+
+
+def load_cases(table):
+    """(light, heavy) step numbers: the step of least mean load and the step of largest load."""
+    return int(np.argmin(table.mean(axis=1))), int(np.argmax(table.max(axis=1)))
+
+
+def divider_loads(corners=LOAD_CORNERS):
+    return {corner: load_table(parse_printed(run_deck(load_deck(CORNERS[corner]), "load.sp"),
+                                             load_names()))
+            for corner in corners}
 
 
 # bias settling
@@ -484,10 +595,32 @@ def bias_settling():
 
 
 def main():
-    choice = choose()
+    ps, ns, ff = 1e12, 1e9, 1e15
+
+    tables = divider_loads()
+    for corner, table in tables.items():
+        for step in range(4):
+            changes = step_drains(corner, step)[1]
+            motion = "heavy, summed phases apart" if changes[0] * changes[1] < 0 \
+                else "light, summed phases together"
+            totals = ", ".join(f"{(CORE_DRAIN_CAPACITANCE + load) * ff:.1f}" for load in table[step])
+            loads = ", ".join(f"{load * ff:.1f}" for load in table[step])
+            print(f"drain_load_{corner}_step{step} = {totals} fF on i1 to i4 "
+                  f"(divider {loads}; {motion})")
+    light_step, heavy_step = load_cases(tables["ss_hot"])
+    light = np.min([model_drains(table, light_step) for table in tables.values()], axis=0)
+    heavy = np.max([model_drains(table, heavy_step) for table in tables.values()], axis=0)
+    light, heavy = CORE_DRAIN_CAPACITANCE + light, CORE_DRAIN_CAPACITANCE + heavy
+    largest = max(table.max() for table in tables.values())
+    print(f"divider_load_largest = {largest * ff:.1f} fF (limit {DIVIDER_LIMIT * ff:.0f} fF)")
+    print(f"drain_capacitance_light = {light.min() * ff:.1f} to {light.max() * ff:.1f} fF (step {light_step})")
+    print(f"drain_capacitance_heavy = {heavy.min() * ff:.1f} to {heavy.max() * ff:.1f} fF (step {heavy_step})")
+    print(f"tau_light = {LOAD_RESISTANCE * light.mean() * ps:.0f} ps")
+    print(f"tau_heavy = {LOAD_RESISTANCE * heavy.max() * ps:.0f} ps")
+
+    choice = choose(light=light, heavy=heavy)
     ratio = choice or RATIO
     lowest, highest = ratio_range()
-    ps, ns, ff = 1e12, 1e9, 1e15
 
     print(f"criteria_met = {'yes' if choice else 'no, present sizes shown'}")
     print(f"r = {ratio:.2f}")
@@ -495,30 +628,28 @@ def main():
     print(f"rbl = {(1 - ratio) * RING_RESISTANCE:.0f} ohm")
     print(f"ra = {ratio * RING_RESISTANCE:.0f} ohm")
     print(f"tail = {TAIL_CURRENT * 1e3:.2f} mA")
-    print(f"drain_capacitance_light = {LIGHT_CAPACITANCE * ff:.0f} fF")
-    print(f"drain_capacitance_heavy = {HEAVY_CAPACITANCE * ff:.0f} fF")
-    print(f"tau_light = {LOAD_RESISTANCE * LIGHT_CAPACITANCE * ps:.0f} ps")
-    print(f"tau_heavy = {LOAD_RESISTANCE * HEAVY_CAPACITANCE * ps:.0f} ps")
     for corner in ("tt",) + FAST_CORNERS:
-        core = Core(corner, ratio, LIGHT_CAPACITANCE)
+        core = Core(corner, ratio, light)
         print(f"clock_swing_{corner} = {CLOCK_SWING[corner]:.2f} V")
         print(f"tsc_{corner} = {critical_time(core) * ps:.0f} ps")
         print(f"ts_1g0_{corner} = {switching_time(corner, DESIGN_FREQUENCY) * ps:.0f} ps")
         print(f"clock_steering_{corner} = {clock_steering(corner):.2f}")
     for corner in SLOW_CORNERS:
-        delay = step_delay(Core(corner, ratio, HEAVY_CAPACITANCE))
+        delay = step_delay(Core(corner, ratio, heavy))
         print(f"clock_swing_{corner} = {CLOCK_SWING[corner]:.2f} V")
-        print(f"step_delay_2g0_{corner} = {delay * ps:.0f} ps")
+        print(f"step_delay_2g5_{corner} = {delay * ps:.0f} ps (limit {STEP_LIMIT * ps:.0f} ps)")
 
     # the drawn core, whose r may differ from the criterion's
     print(f"r_drawn = {RATIO:.2f}")
     for corner in FAST_CORNERS:
-        tsc = critical_time(Core(corner, RATIO, LIGHT_CAPACITANCE))
+        tsc = critical_time(Core(corner, RATIO, light))
         print(f"tsc_drawn_{corner} = {tsc * ps:.0f} ps "
-              f"({tsc / switching_time(corner, DESIGN_FREQUENCY):.2f} x ts)")
+              f"({tsc / switching_time(corner, DESIGN_FREQUENCY):.2f} x ts of the sine clock, "
+              f"{tsc / measured_switching_time(corner):.2f} x ts of the measured clock, "
+              f"margin {TSC_MARGIN:.1f})")
     for corner in SLOW_CORNERS:
-        delay = step_delay(Core(corner, RATIO, HEAVY_CAPACITANCE))
-        print(f"step_delay_2g0_drawn_{corner} = {delay * ps:.0f} ps")
+        delay = step_delay(Core(corner, RATIO, heavy))
+        print(f"step_delay_2g5_drawn_{corner} = {delay * ps:.0f} ps")
 
     gains = {corner: holding_gain(corner, ratio) for corner in LVT}
     worst = min(gains, key=gains.get)

@@ -172,3 +172,62 @@ model.
      - the fault coupling_small (coupling capacitors drawn at 1 x 1 um) against div_2g0, which
        reads 2.04 (ff_hot) to 6.59 (ss_hot) with it, and the model bench on a patched copy
        (make model-fault, doc/model_fault.md)
+
+Third review
+------------
+
+The third review read the plan's speed revision and the divide-by-four/five mode (Design review,
+third review) by hand, with the kit's Liberty tables for the cell delays. U1 to U4 concern the
+divide-by-five mode, which is not built yet, so no test covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A one-hot request leaves a move from one phase to the next with no branch of the selector
+       conducting for one input period, so out gains an extra edge at every corner at 1.0 GHz.
+     - blocks swallow, div5_tt
+     - The request is two-hot during a move.
+     - not yet covered: the divide-by-five mode is not built
+   * - U2
+     - mc captured on the rising edge of out and the pointer moved on the falling edge leave a
+       half-period path that the kit's cells miss at the slow corners.
+     - blocks swallow at ss, flow_setup_slow
+     - Every register of the logic, and the capture of mc, on the falling edge of out.
+     - not yet covered: the divide-by-five mode is not built
+   * - U3
+     - A request budget of 0.75 ns at 2.5 GHz is shorter than one flip-flop's clock-to-output at
+       ss_n40C_1v60.
+     - blocks swallow at 2.0 GHz ss_cold, flow_setup_slow
+     - Division by five up to 2.0 GHz only, the flow's slow corner at ss_n40C_1v60, and the phase 0
+       bit stored inverted in a flip-flop that resets to 0.
+     - not yet covered: the divide-by-five mode is not built
+   * - U4
+     - The pointer resets only while pd is high, so a supply ramp with pd low can leave a state that
+       selects nothing, and the logic is never clocked again.
+     - blocks startup
+     - presc_bias gives ready, low while pd is high or the bias is not up, and the logic is held in
+       reset while ready is low.
+     - ready is built in presc_bias and holds out low during the power_up bench's ramp; the logic's
+       reset comes with the divide-by-five mode
+   * - U5
+     - A lower Rc with more tail current shortens the light-load time constant and the critical
+       switching time at ff_hot to about the clock's switching time at 1.0 GHz.
+     - costs margin, div_1g0 at ff
+     - The speed comes from the cut of the drain load alone. Rc stays 2.0 kohm and r 0.35.
+     - the core analysis's tsc check at ff_cold and ff_hot (margin 2.0), div_1g0 at ff_cold and
+       ff_hot, and the 1.0 GHz points of the sensitivity record (make sensitivity)
+   * - U6
+     - After pd falls, out carries runts while the bias settles, and a runt can leave logic clocked
+       by out in a state that stops it.
+     - blocks swallow after wake
+     - out stays clamped low until ready rises after the bias has settled, and is released only
+       while the converter's output is low. The logic's every-state recovery comes with the
+       divide-by-five mode.
+     - runts printed by the wake bench at every corner, and the wake row

@@ -15,9 +15,10 @@ CORNERS = ("tt", "ss_hot", "ff_hot")
 MARKERS = {"tt": ("o", 10), "ss_hot": ("s", 7), "ff_hot": ("D", 4.5)}
 SIZE = (8, 5)
 DPI = 100
-SWEEP_TOP_MVPPD = 200
-# points that do not divide are drawn on the upper edge, above the highest input of the sweep
-AXIS_TOP_MVPPD = 225
+WINDOW_MVPPD = (10, 400)
+# points that do not divide are drawn on the upper edge, above the highest input searched
+AXIS_MVPPD = (1, 700)
+AXIS_GHZ = (0.4, 3.6)
 
 
 class RecordError(Exception):
@@ -81,6 +82,25 @@ def read_least(path):
     return {corner: sorted(points[corner].items()) for corner in CORNERS}
 
 
+def read_window(path):
+    """Transistor window by corner, as sorted (fin_ghz, mvppd or None, status) triples, and each corner's
+    own core frequency in GHz where it was recorded."""
+    points, free = {}, {}
+    for line, row in read_table(path, ["corner", "fin_ghz", "status", "least_mvppd", "core_free_ghz"]):
+        fin = number(path, line, "fin_ghz", row["fin_ghz"])
+        least = number(path, line, "least_mvppd", row["least_mvppd"], empty=True)
+        if row["status"] not in ("divides", "below_range", "none") or (least is None) != (row["status"] == "none"):
+            raise RecordError(f"{path} line {line} has status {row['status']!r} with least_mvppd {row['least_mvppd']!r}")
+        points.setdefault(row["corner"], []).append((fin, least, row["status"]))
+        core = number(path, line, "core_free_ghz", row["core_free_ghz"], empty=True)
+        if core is not None:
+            free[row["corner"]] = core
+    missing = [corner for corner in CORNERS if corner not in points]
+    if missing:
+        raise RecordError(f"{path} has no row at {', '.join(missing)}")
+    return {corner: sorted(points[corner]) for corner in CORNERS}, free
+
+
 def read_waveform(path, columns):
     names = ["time_ns"] + columns
     rows = read_table(path, names)
@@ -101,41 +121,44 @@ def save(figure, path):
     plt.close(figure)
 
 
-def sensitivity_plot(transistor, model, path):
+def sensitivity_plot(window, model, path):
+    transistor, free = window
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    stalled = {"transistor": False, "model": False}
+    top = AXIS_MVPPD[1]
     for index, corner in enumerate(CORNERS):
         color = f"C{index}"
-        fins = [fin for fin, _ in model[corner]]
-        values = [math.nan if least is None else least for _, least in model[corner]]
-        axis.plot(fins, values, "-", color=color, label=f"{corner}, model")
-        tops = [fin for fin, least in model[corner] if least is None]
-        if tops:
-            stalled["model"] = True
-            axis.plot(tops, [AXIS_TOP_MVPPD] * len(tops), "x", color=color, markersize=9, clip_on=False)
-
         marker, size = MARKERS[corner]
-        points = [(fin, least) for fin, least in transistor[corner] if least is not None]
-        axis.plot([fin for fin, _ in points], [least for _, least in points], marker, color=color,
-                  markersize=size, linestyle="none", label=f"{corner}, transistor")
-        tops = [fin for fin, least in transistor[corner] if least is None]
-        if tops:
-            stalled["transistor"] = True
-            axis.plot(tops, [AXIS_TOP_MVPPD] * len(tops), "^", color=color, markerfacecolor="none",
-                      markersize=9, clip_on=False)
+        fins = [fin for fin, _, _ in transistor[corner]]
+        values = [top if least is None else least for _, least, _ in transistor[corner]]
+        axis.plot(fins, values, "-", color=color, alpha=0.35, clip_on=False)
+        found = [(fin, least) for fin, least, status in transistor[corner] if status == "divides"]
+        axis.plot([fin for fin, _ in found], [least for _, least in found], marker, color=color, markersize=size,
+                  linestyle="none", label=f"{corner}, transistor")
+        below = [fin for fin, _, status in transistor[corner] if status == "below_range"]
+        axis.plot(below, [WINDOW_MVPPD[0]] * len(below), "v", color=color, markersize=8, linestyle="none")
+        stalled = [fin for fin, _, status in transistor[corner] if status == "none"]
+        axis.plot(stalled, [top] * len(stalled), "^", color=color, markerfacecolor="none", markersize=9,
+                  linestyle="none", clip_on=False)
 
-    axis.axhline(SWEEP_TOP_MVPPD, color="0.6", linestyle=":", label=f"highest input swept, {SWEEP_TOP_MVPPD} mVppd")
+        fins = [fin for fin, _ in model[corner]]
+        values = [top if least is None else least for _, least in model[corner]]
+        axis.plot(fins, values, "--", color=color, linewidth=2, label=f"{corner}, model", clip_on=False)
+        if corner in free:
+            axis.axvline(2 * free[corner], color=color, linestyle=":", linewidth=1)
+
+    for level in WINDOW_MVPPD:
+        axis.axhline(level, color="0.6", linestyle=":")
     handles, labels = axis.get_legend_handles_labels()
-    if stalled["transistor"]:
-        handles.append(Line2D([], [], marker="^", color="0.3", markerfacecolor="none", linestyle="none"))
-        labels.append("transistor, no division")
-    if stalled["model"]:
-        handles.append(Line2D([], [], marker="x", color="0.3", linestyle="none"))
-        labels.append("model, no division")
-    axis.legend(handles, labels, loc="upper left", ncol=2, fontsize="small")
+    handles += [Line2D([], [], marker="v", color="0.3", linestyle="none"),
+                Line2D([], [], marker="^", color="0.3", markerfacecolor="none", linestyle="none"),
+                Line2D([], [], color="0.3", linestyle=":", linewidth=1)]
+    labels += [f"divides at {WINDOW_MVPPD[0]} mVppd", f"no division at {WINDOW_MVPPD[1]} mVppd",
+               "twice the core's own frequency"]
+    axis.legend(handles, labels, loc="lower right", ncol=3, fontsize="small")
 
-    axis.set_xlim(0.95, 2.55)
-    axis.set_ylim(0, AXIS_TOP_MVPPD)
+    axis.set_yscale("log")
+    axis.set_xlim(*AXIS_GHZ)
+    axis.set_ylim(*AXIS_MVPPD)
     axis.set_xlabel("input frequency (GHz)")
     axis.set_ylabel("least dividing input (mVppd)")
     save(figure, path)
@@ -200,7 +223,7 @@ def main(argv=None):
         "wake.png": lambda path: wake_plot(
             read_waveform(records / "wake.csv", ["pd_v", "out_v"]), path, records / "wake.csv"),
         "sensitivity.png": lambda path: sensitivity_plot(
-            read_least(records / "sensitivity.csv"), read_least(model), path),
+            read_window(records / "sensitivity.csv"), read_least(model), path),
     }
     status = 0
     for name, draw in plots.items():

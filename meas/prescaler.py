@@ -11,6 +11,10 @@ PERIOD_COUNT = 48
 WAKE_GOOD_PERIODS = 32
 WAKE_TOLERANCE = 0.05
 WAKE_TAIL = 1.05
+RUNT_LOW = 0.1
+RUNT_HIGH = 0.9
+# a pulse narrower than this fraction of the output period counts as a runt
+RUNT_WIDTH = 0.25
 IPD_WINDOW = 20e-9
 PD_HIGH = 0.9
 RATIO = 4
@@ -204,7 +208,43 @@ def wake_figures(time, out, pd, supply, fin, vdd):
         if len(rises) - 1 - first >= WAKE_GOOD_PERIODS:
             wake = rises[first] - enable
 
-    return {"t_wake_ns": 1e9 * wake, "ipd_ua": 1e6 * current}
+    return {"t_wake_ns": 1e9 * wake, "ipd_ua": 1e6 * current, "runts": runt_count(time, out, fin, vdd, enable)}
+
+
+def pulses(time, values, low, high, start):
+    """Excursions of the signal that begin and end after start: each stretch above the low level
+    as a high pulse and each stretch below the high level as a low pulse, as (rising, begin, end)."""
+    found = []
+    for rising, level in ((True, low), (False, high)):
+        begins = crossings(time, values, level, rising=rising)
+        ends = crossings(time, values, level, rising=not rising)
+        begins = begins[begins > start]
+        for begin in begins:
+            later = ends[ends > begin]
+            if len(later):
+                found.append((rising, begin, later[0]))
+    return sorted(found, key=lambda pulse: pulse[1])
+
+
+def runt_count(time, out, fin, vdd, start):
+    """Pulses on out after start that miss the far level (90 % of vdd for a high pulse, 10 % for a
+    low one) or are narrower than a quarter of an output period at vdd/2."""
+    low, high, middle = RUNT_LOW * vdd, RUNT_HIGH * vdd, vdd / 2
+    shortest = RUNT_WIDTH * RATIO / fin
+    count = 0
+    for rising, begin, end in pulses(time, out, low, high, start):
+        inside = (time > begin) & (time < end)
+        if rising:
+            reached = inside.any() and out[inside].max() >= high
+        else:
+            reached = inside.any() and out[inside].min() <= low
+        window = (time >= begin) & (time <= end)
+        into = crossings(time[window], out[window], middle, rising=rising)
+        back = crossings(time[window], out[window], middle, rising=not rising)
+        width = back[-1] - into[0] if len(into) and len(back) and back[-1] > into[0] else 0.0
+        if not reached or width < shortest:
+            count += 1
+    return count
 
 
 # command line

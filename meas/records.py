@@ -8,7 +8,7 @@ import numpy as np
 
 from prescaler import MeasurementError, read_record
 
-FOLDER = re.compile(r"^(?P<corner>.+?)_fin_(?P<fin>[^_]+)_vid_(?P<vid>[^_]+)$")
+FOLDER = re.compile(r"^(?P<corner>.+?)_fin_(?P<fin>[^_]+)(?:_mc_(?P<mc>[^_]+))?_vid_(?P<vid>[^_]+)$")
 CELL_LABEL = re.compile(r"^\*\s+(?P<cell>presc_\w+)(?:,\s*(?P<note>.*))?$")
 
 # record name: bench, columns of its wrdata file and their names in the csv, window and step in seconds

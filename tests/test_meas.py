@@ -394,7 +394,7 @@ def test_wake_command_line(tmp_path):
     time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
     write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
     figures = printed(run("wake", tmp_path))
-    assert figures == pytest.approx({"t_wake_ns": 12.3, "ipd_ua": 0.5}, abs=1e-4)
+    assert figures == pytest.approx({"t_wake_ns": 12.3, "ipd_ua": 0.5, "runts": 0}, abs=1e-4)
 
 
 def test_ipd_window():
@@ -479,6 +479,98 @@ def test_wake_errors():
     late = time >= 45e-9
     with pytest.raises(meas.MeasurementError):
         meas.wake_figures(time[late], out[late], pd[late], supply[late], FIN, VDD)
+
+
+# runts
+
+def bump(time, centre, height, width=0.4e-9, base=0.0):
+    # a triangle of the given height above base, whose half-height width is width / 2
+    return base + height * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+
+
+def test_runts_of_a_known_record():
+    # the wake record of the first chain: a bump to 1.24 V, a slow one to 1.35 V and one to 0.3 V
+    # after pd falls, one before it, then a short full-swing pulse and clean edges
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    for centre, height, width in ((40e-9, 1.0, 0.4e-9), (60.23e-9, 1.24, 0.3e-9), (64.4e-9, 1.35, 1.2e-9),
+                                  (65.2e-9, 0.3, 0.3e-9)):
+        out = np.maximum(out, bump(time, centre, height, width))
+    rises, falls = [68e-9], [68.3e-9]
+    out = np.maximum(out, square_wave(time, rises, falls))
+    assert meas.runt_count(time, out, FIN, VDD, 60e-9) == 4
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["runts"] == 4
+
+
+def test_runt_that_misses_the_high_level():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    runt = np.maximum(out, bump(time, 66e-9, 0.88 * VDD, width=1.5e-9))
+    assert meas.wake_figures(time, runt, pd, supply, FIN, VDD)["runts"] == 1
+    whole = np.maximum(out, np.minimum(VDD, bump(time, 66e-9, 1.2 * VDD, width=1.5e-9)))
+    assert meas.wake_figures(time, whole, pd, supply, FIN, VDD)["runts"] == 0
+
+
+def test_dip_that_misses_the_low_level():
+    rises = lock_edges(72.3e-9, 40)
+    time, out, pd, supply = wake_record(rises)
+    dip = rises[10] + 0.2 * PERIOD
+    out = np.minimum(out, VDD - bump(time, dip, 0.85 * VDD, width=0.3e-9))
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["runts"] == 1
+
+
+@pytest.mark.parametrize("width, runts", [(0.2e-9, 1), (0.45e-9, 1), (0.55e-9, 0)])
+def test_short_full_swing_pulse(width, runts):
+    # a quarter of an output period at 2.0 GHz is 0.5 ns
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    out = np.maximum(out, square_wave(time, [66e-9], [66e-9 + width]))
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["runts"] == runts
+
+
+def test_clean_record_has_no_runts():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["runts"] == 0
+    # a pulse cut off by the end of the record is not judged
+    assert meas.runt_count(time, out, FIN, VDD, 60e-9) == 0
+    cut = time < 72.3e-9 + 40 * PERIOD + 0.1e-9
+    assert meas.runt_count(time[cut], out[cut], FIN, VDD, 60e-9) == 0
+
+
+def test_runts_before_pd_falls_are_not_counted():
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    out = np.maximum(out, bump(time, 30e-9, 0.5))
+    assert meas.wake_figures(time, out, pd, supply, FIN, VDD)["runts"] == 0
+
+
+def test_runts_command_line(tmp_path):
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    out = np.maximum(out, bump(time, 65.2e-9, 0.3))
+    write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
+    assert printed(run("wake", tmp_path))["runts"] == 1
+
+
+@pytest.mark.parametrize("damage", ["missing", "letters", "short", "nan", "header only", "no pd"])
+def test_runts_need_a_whole_record(tmp_path, damage):
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    columns = {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd}
+    if damage == "no pd":
+        del columns["v(pd)"]
+    write_record(tmp_path, "wake", columns)
+    path = tmp_path / "wake.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "letters":
+        lines[700] = lines[700].replace("e", "x", 1)
+    elif damage == "short":
+        lines[700] = lines[700].rsplit(maxsplit=1)[0]
+    elif damage == "nan":
+        fields = lines[700].split()
+        fields[1] = "nan"
+        lines[700] = " ".join(fields)
+    elif damage == "header only":
+        lines = lines[:1]
+    if damage != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    assert_failed(run("wake", tmp_path))
 
 
 # bad input

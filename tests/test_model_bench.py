@@ -141,9 +141,9 @@ def test_edges_divide():
     rises = 1e-9 + np.arange(30) * 4 / FIN
     assert bench.edges_divide(rises, FIN, 2e-9)
     slipped = rises.copy()
-    slipped[10:] += 0.02 / FIN
+    slipped[bench.SEARCH_PERIODS // 2:] += 0.02 / FIN
     assert not bench.edges_divide(slipped, FIN, 2e-9)
-    assert not bench.edges_divide(rises[:10], FIN, 2e-9)
+    assert not bench.edges_divide(rises[:bench.SEARCH_PERIODS], FIN, 2e-9)
 
 
 # agreement
@@ -270,3 +270,31 @@ def test_a_point_that_never_divides_stands_above_the_limit():
     assert parameters["least_clock_vppd"][:3] == [0.2, 0.2, 0.2]
     assert parameters["least_clock_vppd"][3] == pytest.approx(0.8 * (1 + bench.CORE_RESOLUTION))
     assert parameters["free_frequency_hz"] == [0.75e9] * 4
+
+
+# run lengths
+
+def test_free_run_starts_at_once_at_the_highest_frequency(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run_deck(deck, parameters, folder, record, names, environment):
+        calls.append(parameters)
+        time = np.linspace(0, 60e-9, 120001)
+        return {"time": time, "v(out)": square(time, 2 / 0.61e9)}
+    monkeypatch.setattr(bench, "run_deck", fake_run_deck)
+    results = {}
+    free = bench.FreeRun({"dir": tmp_path, "vdd": VDD}, results)
+    [(key, run)] = free.start()
+    free.collect(key, run())
+    assert calls[0]["fin"] == bench.FREQUENCIES[-1]
+    assert calls[0]["clock"] == 0.0
+    assert results["free_frequency_hz"] == pytest.approx(0.61e9, rel=1e-3)
+
+
+def test_free_run_spans_ten_output_periods_of_the_slowest_core():
+    length = bench.FREE_PERIODS * 4 / bench.FREQUENCIES[-1]
+    assert length * 0.61e9 / 2 >= 10
+
+
+def test_buffer_window_holds_six_periods_of_the_lowest_frequency():
+    assert (bench.BUFFER_STOP - bench.BUFFER_SETTLE) * bench.FREQUENCIES[0] >= 6 - 1e-6

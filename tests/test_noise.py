@@ -32,15 +32,56 @@ def test_channel_density():
     assert with_device == pytest.approx(thermal * 1.5 * 10e-3, rel=1e-6)
 
 
+def test_floating_source_matches_two_node_sources():
+    # Two nodes of impedance z to ground carry independent noise currents of densities s1 and s2,
+    # so their difference has density (s1 + s2) z^2. A floating source of density f across them
+    # drives +i z and -i z, so 4 f z^2, and f must be (s1 + s2) / 4.
+    s1, s2, z = 3e-22, 1e-22, 2000.0
+    floating = noise.floating_density(s1 + s2)
+    assert 4 * floating * z ** 2 == pytest.approx((s1 + s2) * z ** 2, rel=1e-12)
+    assert floating == pytest.approx(1e-22, rel=1e-12)
+
+
 def test_core_pair_matches_bench():
-    # the benches put 4.5 uA across each core drain pair
+    # the benches put 2.23 uA across each core drain pair
     resistance, transconductance = noise.PAIRS["core drain pair"]
-    sigma = noise.trrandom_sigma(noise.pair_density(resistance, transconductance), 5e-12)
-    assert math.isclose(sigma, 4.5e-6, rel_tol=0.05)
+    density = noise.floating_density(noise.pair_density(resistance, transconductance))
+    assert math.isclose(noise.trrandom_sigma(density, 5e-12), 2.23e-6, rel_tol=0.01)
 
 
 def test_latch_pair_matches_bench():
-    # the benches put 2.9 uA across each latch output pair
+    # the benches put 1.46 uA across each latch output pair
     resistance, transconductance = noise.PAIRS["latch output pair"]
-    sigma = noise.trrandom_sigma(noise.pair_density(resistance, transconductance), 5e-12)
-    assert math.isclose(sigma, 2.9e-6, rel_tol=0.05)
+    density = noise.floating_density(noise.pair_density(resistance, transconductance))
+    assert math.isclose(noise.trrandom_sigma(density, 5e-12), 1.46e-6, rel_tol=0.01)
+
+
+def test_amplifier_pair_counts_both_devices():
+    thermal = 4 * 1.380649e-23 * 300.0
+    density = noise.amplifier_density(1000.0, 8.5e-3)
+    assert density == pytest.approx(2 * thermal * (1e-3 + 8.5e-3), rel=1e-6)
+    # twice the latched pair's channel noise at the same transconductance
+    assert density - noise.pair_density(1000.0, 8.5e-3) == pytest.approx(thermal * 8.5e-3, rel=1e-6)
+
+
+def test_input_pair_matches_bench():
+    # the benches put 2.81 uA across the outputs of the buffer's first stage
+    resistance, transconductance = noise.AMPLIFIERS["input pair"]
+    density = noise.floating_density(noise.amplifier_density(resistance, transconductance))
+    assert math.isclose(noise.trrandom_sigma(density, 5e-12), 2.81e-6, rel_tol=0.01)
+
+
+def test_source_resistor_density():
+    # 4kTR of 50 ohm at 300 K is 8.28e-19 V^2/Hz, 0.91 nV/sqrt(Hz)
+    assert noise.resistor_voltage_density(50.0) == pytest.approx(8.2839e-19, rel=1e-4)
+    assert math.sqrt(noise.resistor_voltage_density(50.0)) == pytest.approx(0.910e-9, rel=1e-3)
+
+
+def test_source_matches_bench():
+    # the benches put 5.76 uA across each 50 ohm source, the Norton form of 0.288 mV in series
+    resistance = noise.SOURCES["50 ohm source"]
+    current = noise.trrandom_sigma(noise.resistor_current_density(resistance), 5e-12)
+    voltage = noise.trrandom_sigma(noise.resistor_voltage_density(resistance), 5e-12)
+    assert math.isclose(current, 5.76e-6, rel_tol=0.01)
+    assert math.isclose(voltage, 0.288e-3, rel_tol=0.01)
+    assert current * resistance == pytest.approx(voltage, rel=1e-9)

@@ -200,12 +200,31 @@ def test_switching_time():
     assert design.switching_time("ff_cold", 2 * frequency) == pytest.approx(expected / 2)
 
 
+def test_measured_ramp_spans_the_whole_edge():
+    # a linear ramp of 300 ps has a 20 to 80 % time of 180 ps
+    design.MEASURED_EDGE["test"] = 180e-12
+    try:
+        assert design.measured_switching_time("test") == pytest.approx(300e-12)
+    finally:
+        del design.MEASURED_EDGE["test"]
+    assert set(design.FAST_CORNERS) <= set(design.MEASURED_EDGE)
+
+
 def test_clock_amplitude_is_half_the_swing():
     assert design.clock_amplitude("tt", 0.6) == pytest.approx(0.3)
     assert design.clock_amplitude("ss_cold", 0.45) == pytest.approx(0.225)
     for corner, swing in design.CLOCK_SWING.items():
         assert design.clock_amplitude(corner) == pytest.approx(swing / 2)
         assert swing <= design.CLOCK_LIMIT
+
+
+def test_core_takes_a_load_for_each_drain():
+    uniform = design.Core("tt", 0.35, 50e-15)
+    separate = design.Core("tt", 0.35, [50e-15, 50e-15, 30e-15, 30e-15])
+    assert uniform.capacitance[:4] == pytest.approx([50e-15] * 4)
+    assert separate.capacitance[:4] == pytest.approx([50e-15, 50e-15, 30e-15, 30e-15])
+    assert separate.tau == pytest.approx(uniform.tau)
+    assert separate.capacitance[4:] == pytest.approx(uniform.capacitance[4:])
 
 
 def test_heavy_load_slows_the_step():
@@ -224,17 +243,28 @@ def test_bias_settles_within_budget():
 
 
 def test_script_output():
+    # the script runs four short ngspice decks
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            timeout=60, check=True)
+                            timeout=300, check=True)
     values = dict(line.split(" = ", 1) for line in result.stdout.splitlines())
     for name in ("r", "rc", "rbl", "ra", "tail", "tsc_tt", "tsc_ff_cold", "ts_1g0_tt",
                  "ts_1g0_ff_cold", "holding_gain_tt", "r_range", "settle_nb_tw",
-                 "drain_capacitance_light", "drain_capacitance_heavy", "step_delay_2g0_ss_cold"):
+                 "drain_capacitance_light", "drain_capacitance_heavy", "step_delay_2g5_ss_hot",
+                 "divider_load_largest", "stack_summing_tail_vds_ss_cold"):
         assert name in values
+    for corner in design.LOAD_CORNERS:
+        for step in range(4):
+            assert f"drain_load_{corner}_step{step}" in values
     for corner in design.FAST_CORNERS:
         tsc = float(values[f"tsc_{corner}"].split()[0])
         switching = float(values[f"ts_1g0_{corner}"].split()[0])
         assert tsc >= design.TSC_MARGIN * switching
+    for corner in design.FAST_CORNERS:
+        # the drawn r keeps its margin against the measured clock's ramp
+        measured = float(values[f"tsc_drawn_{corner}"].split("of the sine clock, ")[1].split(" x")[0])
+        assert measured >= design.TSC_MARGIN
+    assert float(values["divider_load_largest"].split()[0]) <= design.DIVIDER_LIMIT * 1e15
+    assert float(values["step_delay_2g5_ss_hot"].split()[0]) <= design.STEP_LIMIT * 1e12
 
 
 # stack at ss_cold
@@ -251,6 +281,9 @@ t5_id = 5.000000e-04
 latch_tail_vds = 2.400000e-01
 latch_tail_vdsat = 2.100000e-01
 latch_tail_id = 5.000000e-04
+summing_tail_vds = 3.200000e-01
+summing_tail_vdsat = 2.100000e-01
+summing_tail_id = 3.000000e-04
 """
 
 
@@ -266,6 +299,7 @@ def test_stack_margin_against_vdsat_and_headroom():
     assert rows["tail"] == pytest.approx((0.23, 0.20, 0.03))
     assert rows["t5"] == pytest.approx((0.26, 0.19, 0.07))
     assert rows["latch_tail"] == pytest.approx((0.24, 0.26, -0.02))
+    assert rows["summing_tail"] == pytest.approx((0.32, 0.26, 0.06))
     short = dict(values, tail_vds=0.15)
     tail = [row for row in design.stack_rows(short) if row[0] == "tail"][0]
     assert tail[3] == pytest.approx(-0.05)
@@ -291,3 +325,67 @@ def test_stack_deck_reads_the_slow_corner(tmp_path):
     assert "vdd vdd 0 1.62" in deck
     for cell in design.STACK_CELLS:
         assert f"cells/{cell}.spice" in deck
+
+
+# divider load
+
+def test_steps_move_summed_phases_apart_and_together():
+    for step in range(4):
+        levels, changes = design.step_drains("tt", step)
+        start = design.ladder(design.wave_state(step), 2e3, 2e3, design.RATIO)[:4]
+        assert levels - changes / 2 == pytest.approx(start)
+        # in steps 0 and 2 the phases of each summed side move apart
+        apart = changes[0] * changes[1] < 0
+        assert apart == (step % 2 == 0)
+        assert changes[2] * changes[3] < 0 if apart else changes[2] * changes[3] > 0
+
+
+def test_model_drains_follow_the_wave():
+    table = np.arange(16.0).reshape(4, 4)
+    assert design.model_drains(table, 0) == pytest.approx([0, 1, 2, 3])
+    assert design.model_drains(table, 1) == pytest.approx([5, 6, 7, 4])
+    assert design.model_drains(table, 3) == pytest.approx([15, 12, 13, 14])
+
+
+def test_load_cases():
+    table = np.array([[14, 14, 14, 14], [-8, 9, 9, -8], [14, 14, 14, 14], [9, -8, -8, 9]]) * 1e-15
+    assert design.load_cases(table) == (1, 0)
+
+
+def test_load_table_reads_every_drain_and_step():
+    values = {name: float(index) for index, name in enumerate(design.load_names())}
+    table = design.load_table(values)
+    assert table.shape == (4, 4)
+    assert table[2, 3] == values["load4_2"]
+
+
+def write_bias(root, ports):
+    (root / "cells").mkdir()
+    (root / "cells" / "presc_bias.spice").write_text(f".subckt presc_bias {ports}\n.ends presc_bias\n")
+
+
+def test_bias_instance_follows_the_port_list(tmp_path):
+    write_bias(tmp_path, "vdd vss ibias pd nb_in nb_tw nb_ms pdb")
+    assert design.bias_instance(root=tmp_path) == "xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb presc_bias"
+    ready = tmp_path / "ready"
+    ready.mkdir()
+    write_bias(ready, "vdd vss ibias pd nb_in nb_tw nb_ms pdb ready")
+    assert design.bias_instance("_2", ready) == \
+        "xbias_2 vdd 0 ibias_2 pd nb_in_2 nb_tw_2 nb_ms_2 pdb_2 ready_2 presc_bias"
+
+
+def test_load_deck_drives_each_step(tmp_path):
+    deck = design.load_deck(design.CORNERS["ss_hot"], pdk_root=tmp_path)
+    assert "parameters_fet_ss.spice" in deck and ".temp 85" in deck
+    for step in range(4):
+        levels, changes = design.step_drains("ss_hot", step)
+        assert f"xmsdiv_{step} vdd 0 i1_{step} i2_{step} i3_{step} i4_{step} nb_ms_{step}" in deck
+        assert f"vi2_{step} i2_{step} 0 dc {1.62 + levels[1]:.4f} ac {changes[1]:.4f}" in deck
+    for name in design.load_names():
+        assert f'echo "{name} = ' in deck
+
+
+def test_typical_corner_reads_the_nominal_files(tmp_path):
+    deck = design.load_deck(design.CORNERS["tt"], pdk_root=tmp_path)
+    assert "parameters_res_nom.spice" in deck
+    assert "res_typical__cap_typical.spice" in deck

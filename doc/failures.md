@@ -78,6 +78,12 @@ itself gives ff_hot the shortest tsc (355 ps at r = 0.50 against a ts of 500 ps)
 stall seen in the transistor core. The rule now keeps the drain capacitance at its estimate, checks
 both fast corners and asks for a margin of 2, which gives r = 0.35.
 
+**The light drain load was a formula.** The analysis put the summing capacitor in series with the
+rest of its node on every drain in the steps where the summed phases move together (14 fF). An ac
+run of the old divider gives +37 fF on one drain and -66 fF on the other there, since the summing
+node drags the drain that moves less. The analysis now measures the divider's load on each drain in
+each step with presc_msdiv itself.
+
 ## Master-slave divider
 
 **Latches oscillated.** With all four clocked devices on one tail per latch and a 4 um cross pair the
@@ -106,6 +112,29 @@ device, so both latches hold through the clock crossing.
 **Model bin of lvt w = 6 um, nf = 2.** At ff_hot its model bin passes 44 % of the current of nf = 1,
 so the latch pairs use 8 um in 4 um fingers.
 
+**Summing capacitors loaded the core's drains.** The 62 fF summing capacitors of the first latch
+clock put their whole value on a drain at the steps where its two summed phases move apart, and
+pulled 37 to 66 fF on and off the other drains in the remaining steps (ac of the divider alone).
+The core ran free at 0.61 GHz at ss_hot, needed 100 mVppd at 2.0 GHz there and did not divide at
+2.5 GHz (5.9153, div, 200 mVppd). The phases are now summed by 2.3 um capacitors (14.4 fF at most on a
+drain) onto the gates of a small summing pair, which drives the latch clock through the coupling
+capacitors.
+
+**A four-gate summing pair took the highest phase, not the sum.** The first summing buffer put i1 to
+i4 straight on four 4 um gates on one 0.3 mA tail. The tail current follows the highest gate, and at
+the wave's rests i2 and i4 sit at the same level, so the buffer steered only part of its current and
+its output drooped from 0.29 to 0.20 V within each half period (latch_clock_end_vppd 0.23 at tt,
+2.0 GHz). The phases are now summed linearly on capacitors before the pair.
+
+**Buffer loads of 1.2 kohm left too little latch clock at ff_hot.** The summing pair does not limit
+on its 0.17 V input, and with 1.2 kohm loads its gain was 1.4, so the latch clock at the end of a half
+period fell to 0.19 Vppd at ff_hot and 1.0 GHz against 0.26 Vppd before. 2.0 kohm loads give 0.29 Vppd.
+
+**Latch clock coupling shorter than 5 ns.** The 36 kohm bias resistors gave the latch clock's
+coupling 4.7 ns at ff_hot (ac of the divider alone), below the 5 ns of the plan, although the old
+comment gave 5.9 ns. They are now 43 kohm (5.3 to 5.6 ns at the fast corners), and the summing gates
+rest on 150 kohm (5.3 to 5.5 ns).
+
 ## Converter
 
 **Self-bias drifted within a half period.** With only its own feedback resistor and a 2 ns time
@@ -127,6 +156,18 @@ devices use 2 um fingers.
 -180 degrees at DC, because the cross resistor and the output load disturb a single-point voltage
 injection. The bench splits the two loops into a common-mode and a differential loop and combines
 voltage and current injection.
+
+## Bias and wake-up
+
+**Runts on out while the bias settled.** With out gated by pd alone, the wake record at tt showed out
+at 1.24 V 0.23 ns after pd fell, a slow rise to 1.35 V at 4.4 ns and a 0.3 V runt at 5.2 ns before
+good edges from 5.9 ns. A counter clocked by out can take such a pulse as an edge. presc_bias now
+gives ready a fixed charge after the bias current starts, and the converter holds out low until a
+rising edge of its first stage takes ready, so out first rises at that stage's next falling edge with
+a whole pulse.
+
+**The first ready timer was too slow.** A 5.8 x 5.8 um timer capacitor put ready at 16.1 ns and the
+wake-up at 18.7 ns (wake, tt). 4.5 x 4.5 um gives 12.3 and 14.2 ns.
 
 ## Margin targets
 
@@ -189,6 +230,22 @@ the stability deck never uses fin. The stability bench now runs in a call of its
 ran its ff_hot case for 432 s, three times as long as a clean division run, because the faulty chain
 keeps ngspice on short steps. Planted against div_2g0 it fails at ff_hot (ratio 1.16) in 140 s, so
 the entry now names div_2g0.
+
+**A series noise voltage at the pins stalled ngspice.** A trrandom voltage source in series with
+each 50 ohm source made every 5 ps step restart the integrator at femtosecond steps after pd fell
+(708k points, 375k of them at repeated times, wake, tt), and the wake post script failed on time
+that did not increase. Each source's noise is now the equal Norton current across its resistor.
+
+**The division bench refused the divide-by-five row.** The sign-off tool refused `signoff sim` of
+the division bench once the locked div5_tt row set mc, because the deck never used it. The deck now
+takes mc, which reaches only its control block until the chain has a modulus input.
+
+**Floating noise sources were twice too large.** Each seeded source across a pair carried the summed
+noise density of the pair's two nodes. A current across two nodes moves their difference twice over,
+while the two nodes' own noise currents add in power, so the floating source must carry a quarter of
+that density, and every pair source was twice too large in sigma (4.5 in place of 2.23 uA on the
+core, 2.9 in place of 1.46 uA on the latches). The period jitter of the benches was overstated by
+about two.
 
 ## Model bench
 
