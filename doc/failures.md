@@ -52,6 +52,9 @@ tt, 0.59, 0.87 and 1.16 at ff_hot, 0.67, 0.99 and 1.29 at ff_cold and 1.06 at ss
 ss_cold divided at all three and ss_hot at 1.5 and 2.0 GHz. The limited clock switches the core fast
 enough that r = 0.65 holds the wave at 2.0 GHz. The case against function_tt stays in as a listed
 miss in the pending list, and the same patch is planted a second time against div_1g0.
+Once the divider's load was cut from the drains, the same patch stopped the chain at tt at 2.0 GHz
+again (1.96, division bench, extracted core), so function_tt catches it, the listed miss is gone,
+and the second entry was dropped.
 
 ## Input buffer
 
@@ -190,6 +193,26 @@ core at 2.0 GHz:
 More tail current shortens the step at ss_hot but moves the worst period to ss_cold, whose jitter rose
 from 0.57 to 0.90 ps in every variant. None brought both slow corners inside the target, so the
 drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0052.
+
+**Core's own frequency at ss_hot.** The target is a free-running core of at least 0.85 GHz at ss_hot,
+which centres the core's band near 1.7 GHz of input there. It was 0.61 GHz with the 62 fF summing
+capacitors. The core's own frequency is read from the division bench with no input (vid = 0), where
+out runs at half the core's frequency, at ss_hot on the extracted core. Three attempts on the
+divider's load:
+
+| Attempt | Core's own frequency, ss_hot |
+|---|---|
+| four summing gates straight on the drains | 0.759 GHz |
+| 2.3 um summing capacitors into a summing pair (drawn) | 0.733 GHz |
+| 1.6 um summing capacitors | 0.759 GHz |
+| 2.3 um capacitors beside the core's drains, top wire on i1 to i4 from 8 to 2 fF (drawn) | 0.765 GHz |
+| bound: the core with no divider on its drains (core bench) | 0.788 GHz |
+
+Even with no divider load the core runs at 0.788 GHz, so the rest of the gap lies in the core's own
+capacitance: 37 fF of gate and 14 fF of drain a device, 20 fF of drawn wiring a node and about 5 fF of
+resistor body. Closing it needs smaller pairs or a shorter ring in the layout, which the holding gain
+(1.89 at ff_hot) and the critical switching time at ff_hot leave little room for. The target stays
+missed. Best figure: 0.765 GHz (drawn design).
 
 **Least dividing input at 2.5 GHz, ss_hot.** The target is a least dividing input of at most
 100 mVppd at every point of the sensitivity sweep (`make sensitivity`, tt, ss_hot and ff_hot, 1.0 to
