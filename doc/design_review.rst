@@ -227,7 +227,7 @@ divide-by-five mode, which is not built yet, so no test covers them so far.
      - After pd falls, out carries runts while the bias settles, and a runt can leave logic clocked
        by out in a state that stops it.
      - blocks swallow after wake
-     - out stays clamped low until ready rises after the bias has settled, and is released only
-       while the converter's output is low. The logic's every-state recovery comes with the
-       divide-by-five mode.
-     - runts printed by the wake bench at every corner, and the wake row
+     - out stays clamped low until ready rises after the bias has settled, and a flip-flop clocked
+       by the converter's first stage releases it while out is low, so its first pulse is whole. The
+       logic's recovery from every state comes with the divide-by-five mode.
+     - runts printed by the wake bench at every corner (0 in the CI run), and the wake row

@@ -156,6 +156,16 @@ def clock_limit(gain, input_vppd, clock_vppd):
 
 def buffer_parameters(small, large):
     gain = small["clock_vppd"] / small["input_vppd"]
+    large_gain = large["clock_vppd"] / large["input_vppd"]
+    # A buffer whose gain grows with the input cannot be drawn as a tanh. The model then takes the gain
+    # at the large input, where such a buffer's least dividing input lies, and keeps it linear. Only a
+    # slip such as coupling capacitors drawn at 1 x 1 um has been seen to do this.
+    if large_gain > EXPANSION * gain:
+        return {
+            "input_gain": large_gain,
+            "clock_limit_vppd": 100 * large["clock_vppd"],
+            "input_fraction": small["input_vppd"] / small["vid"],
+        }
     return {
         "input_gain": gain,
         "clock_limit_vppd": clock_limit(gain, large["input_vppd"], large["clock_vppd"]),

@@ -68,6 +68,22 @@ def test_buffer_parameters():
     assert parameters["input_fraction"] == pytest.approx(0.97)
 
 
+def test_buffer_parameters_of_an_expanding_buffer():
+    # 0.0578 Vppd linear from 10 mVppd, 0.0717 Vppd from 400 mVppd: the large run's gain, kept linear
+    small = {"input_vppd": 0.01, "clock_vppd": 0.001445, "vid": 0.01}
+    large = {"input_vppd": 0.4, "clock_vppd": 0.0717, "vid": 0.4}
+    parameters = bench.buffer_parameters(small, large)
+    assert parameters["input_gain"] == pytest.approx(0.17925)
+    limit = parameters["clock_limit_vppd"]
+    assert limit * math.tanh(0.0717 / limit) == pytest.approx(0.0717, rel=1e-4)
+
+
+def test_buffer_parameters_of_a_limiting_buffer_keep_the_small_gain():
+    small = {"input_vppd": 0.01, "clock_vppd": 0.08, "vid": 0.01}
+    large = {"input_vppd": 0.4, "clock_vppd": 0.6, "vid": 0.4}
+    assert bench.buffer_parameters(small, large)["input_gain"] == pytest.approx(8.0)
+
+
 # search
 
 def run_search(search, threshold, broken=()):

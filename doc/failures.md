@@ -315,3 +315,14 @@ the interpolation towards the 2.5 GHz point at ss_hot, where the core never divi
 clock far above any clock at 2.0 GHz, and the model did not divide there up to 2 Vppd, while the
 transistors divide from 100 mVppd (make model-sensitivity, first run). Such a point now stands one
 resolution step above the buffer's clock limit, and the wrapper refuses an infinite value.
+
+**Noise sources cost the model bench its CI time.** The seeded noise at the input pair and the 50 ohm
+sources made every chain run about 30 % dearer per simulated nanosecond, and the model bench at tt
+took 12.5 min on three threads where it had taken 10.2 min before them. Its search runs now judge 8
+output periods after 10 ns in place of 16, the buffer runs last 14 ns in place of 20, and the free run
+takes 24 input periods at 2.5 GHz as soon as the bench starts. Judged over 16 periods, every failing
+search run of the earlier design failed within its first five periods (core, 2.5 GHz, tt), so 8 periods
+still see a slip. The core runs keep only the core's and the latches' noise, so the model's least
+clock is taken with less noise than the chain's search. agree_pct reads 14.91 % at tt (model bench,
+this design), against 5.69 % for the earlier design, whose 1.5 GHz point lay within 0.6 % of twice
+the core's own frequency.
