@@ -194,6 +194,10 @@ More tail current shortens the step at ss_hot but moves the worst period to ss_c
 from 0.57 to 0.90 ps in every variant. None brought both slow corners inside the target, so the
 drawn design keeps its first sizes. Best figure: 4.0049 (ss_cold, tail 96 um); drawn design 4.0052.
 
+Cutting the divider's load from the drains and correcting the size of the pair noise sources
+(Benches) brought the worst period at 2.0 GHz to 3.9986 to 4.0026 over the corners (division bench,
+200 mVppd, extracted core), inside the target.
+
 **Core's own frequency at ss_hot.** The target is a free-running core of at least 0.85 GHz at ss_hot,
 which centres the core's band near 1.7 GHz of input there. It was 0.61 GHz with the 62 fF summing
 capacitors. The core's own frequency is read from the division bench with no input (vid = 0), where
@@ -215,13 +219,21 @@ resistor body. Closing it needs smaller pairs or a shorter ring in the layout, w
 missed. Best figure: 0.765 GHz (drawn design).
 
 **Least dividing input at 2.5 GHz, ss_hot.** The target is a least dividing input of at most
-100 mVppd at every point of the sensitivity sweep (`make sensitivity`, tt, ss_hot and ff_hot, 1.0 to
-2.5 GHz, extracted core, recorded in doc/sensitivity.csv). Eleven of the twelve points meet it: the
-least inputs are 25 to 75 mVppd at 1.0 and 1.5 GHz, 25 to 100 mVppd at 2.0 GHz and 100 mVppd at
-2.5 GHz at tt and ff_hot. At ss_hot and 2.5 GHz the chain does not divide at any input up to
-200 mVppd (ratio 5.9153 at 200 mVppd), because the extracted core's step is too slow there (see
-"The extracted core does not divide at 2.5 GHz at ss_hot" above). The target stays missed at that
-point, with no figure.
+100 mVppd at every point from 1.0 to 2.5 GHz at tt, ss_hot and ff_hot, and at most 50 mVppd at
+2.0 GHz. With the 62 fF summing capacitors the chain did not divide at ss_hot and 2.5 GHz from any
+input up to 200 mVppd (5.9153). The sensitivity window of the present design (`make sensitivity`,
+doc/sensitivity.csv) meets the target at 20 of the 21 points and at 2.0 GHz at all three corners,
+and misses it at ss_hot and 2.5 GHz, where the least dividing input is 109.4 mVppd. Three attempts,
+each with the division bench at ss_hot, 2.5 GHz and 100 mVppd on the extracted core:
+
+| Attempt | Ratio |
+|---|---|
+| 2.3 um summing capacitors, 1.2 kohm summing loads | 5.4748 |
+| 2.3 um summing capacitors, 2.0 kohm summing loads | 5.4665 |
+| the same with the capacitors beside the core's drains (2 fF of top wire on i1 to i4) | 4.9237 |
+
+The point lies 1.6 times above the core's band centre at ss_hot (twice 0.765 GHz), which the core's
+own frequency sets (see above). Best figure: 109.4 mVppd (drawn design, sensitivity window).
 
 ## Benches
 
