@@ -38,7 +38,8 @@ inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 2.23u 0)
 .control
 set num_threads=1
 option numdgt=7
-let tstop = 40e-9 + 50 * 2 / fin
+* the core starts from the operating point with pd low, so 20 ns of settling precede the 48 judged periods
+let tstop = 20e-9 + 50 * 2 / fin
 save v(xdut.i1) v(xdut.i2) v(xdut.i3) v(xdut.i4)
 tran 1p $&tstop 0 5p
 let phase = v(xdut.i1) + v(xdut.i2) - v(xdut.i3) - v(xdut.i4)

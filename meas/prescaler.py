@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLE_NS = {"div": 40.0, "power_up": 90.0, "core": 40.0}
+SETTLE_NS = {"div": 40.0, "power_up": 90.0, "core": 20.0}
 PERIOD_COUNT = 48
 WAKE_GOOD_PERIODS = 32
 WAKE_TOLERANCE = 0.05
