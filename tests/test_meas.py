@@ -555,25 +555,35 @@ def test_runts_need_a_whole_record(tmp_path, damage):
         del columns["v(pd)"]
     write_record(tmp_path, "wake", columns)
     path = tmp_path / "wake.txt"
-    lines = path.read_text().splitlines()
     if damage == "missing":
         path.unlink()
-    elif damage == "letters":
-        lines[700] = lines[700].replace("e", "x", 1)
-    elif damage == "short":
-        lines[700] = lines[700].rsplit(maxsplit=1)[0]
-    elif damage == "nan":
-        fields = lines[700].split()
-        fields[1] = "nan"
-        lines[700] = " ".join(fields)
-    elif damage == "header only":
-        lines = lines[:1]
-    if damage != "missing":
-        path.write_text("\n".join(lines) + "\n")
+    elif damage != "no pd":
+        path.write_text("\n".join(garble(path.read_text().splitlines(), 700, damage)) + "\n")
     assert_failed(run("wake", tmp_path))
 
 
 # bad input
+
+def garble(lines, index, damage):
+    lines = list(lines)
+    if damage == "letters":
+        lines[index] = lines[index].replace("e", "x", 1)
+    elif damage == "short":
+        lines[index] = lines[index].rsplit(maxsplit=1)[0]
+    elif damage == "nan":
+        fields = lines[index].split()
+        fields[1] = "nan"
+        lines[index] = " ".join(fields)
+    elif damage == "empty":
+        lines = []
+    elif damage == "header only":
+        lines = lines[:1]
+    elif damage == "one row":
+        lines = lines[:2]
+    elif damage == "backwards":
+        lines[index], lines[index + 1] = lines[index + 1], lines[index]
+    return lines
+
 
 @pytest.fixture
 def good_div(tmp_path):
@@ -605,24 +615,7 @@ def test_missing_column(tmp_path):
 @pytest.mark.parametrize("damage", ["letters", "short", "nan", "empty", "header only", "one row", "backwards"])
 def test_garbled_record(good_div, damage):
     path = good_div / "div.txt"
-    lines = path.read_text().splitlines()
-    if damage == "letters":
-        lines[500] = lines[500].replace("e", "x", 1)
-    elif damage == "short":
-        lines[500] = lines[500].rsplit(maxsplit=1)[0]
-    elif damage == "nan":
-        fields = lines[500].split()
-        fields[1] = "nan"
-        lines[500] = " ".join(fields)
-    elif damage == "empty":
-        lines = []
-    elif damage == "header only":
-        lines = lines[:1]
-    elif damage == "one row":
-        lines = lines[:2]
-    elif damage == "backwards":
-        lines[500], lines[501] = lines[501], lines[500]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(garble(path.read_text().splitlines(), 500, damage)) + "\n")
     assert_failed(run("div", good_div))
 
 

@@ -3,18 +3,19 @@
 The prescaler is a hard macro that divides the differential VCO signal of a 2.0 GHz frequency
 synthesizer by four and drives a CMOS clock into 20 fF. The first divide-by-two is a travelling-wave
 divider (presc_twdiv), two resistively coupled lvt pairs steered in turn by a clocked pair, drawn in
-Magic and extracted. The second is a CML master-slave divider. An AC-coupled, self-biased input
-buffer with a limiting second stage drives the core, and a CML-to-CMOS converter drives the output.
-A bias mirror fed from a bench current distributes the tail currents, and a power-down pin diverts
-that current, cuts every tail and holds the output low.
+Magic and extracted. The second is a CML master-slave divider, clocked through a summing pair so that
+the core's drains carry little load. An AC-coupled, self-biased input buffer with a limiting second
+stage drives the core, and a CML-to-CMOS converter drives the output. A bias mirror fed from a bench
+current distributes the tail currents, and a power-down pin diverts that current, cuts every tail
+and holds the output low until the bias has settled again.
 
 ## Block diagram
 
 ```
  inp/inn ──║──▶ presc_inbuf ──ckp/ckn──▶ presc_twdiv ──i1 i2 i3 i4──▶ presc_msdiv ──op/on──▶ presc_cml2cmos ──▶ out
-  50 ohm   MIM   two stages, limiting     fin/2, 4 phases              fin/4, CML                AC-coupled, 20 fF
-                      ▲                         ▲                          ▲                           ▲
- ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────────┴─────────── pd, pdb ───────┘
+  50 ohm   MIM   two stages, limiting     fin/2, 4 phases              summing pair,             AC-coupled, 20 fF
+                      ▲                         ▲                      fin/4, CML                  ▲       ▲
+ ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────────┴─────────── pd, pdb ───┘ ready ┘
  pd ─────▶
 ```
 
@@ -27,7 +28,9 @@ that current, cuts every tail and holds the output low.
 | inp, inn | input | VCO signal, AC-coupled inside through 0.3 pF |
 | ibias | input | 100 uA sunk from an external current source |
 | pd | input | CMOS, high for power-down |
-| out | output | CMOS clock at fin/4 into 20 fF, held low in power-down |
+| out | output | CMOS clock at fin/4 into 20 fF, held low in power-down and until ready |
+
+The internal signal ready (presc_bias to presc_cml2cmos) is not a pin.
 
 ## Operating conditions
 
@@ -44,6 +47,121 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 -20 C) and ff_hot (1.98 V, 85 C). The slow corners take the high resistor and capacitor corner and the
 fast ones the low. The mismatch row runs 10 fixed-seed samples at tt.
 
+## Circuit
+
+### Input buffer
+
+The input buffer has two stages. The first is AC-coupled through 0.3 pF MIM capacitors into a wide
+lvt pair with 850 ohm loads and no shared resistor, self-biased from its own output common mode, for
+a gain of about 3.8 at tt. The second is DC-coupled, with 378 ohm loads under a shared 411 ohm
+resistor, so it limits, and the shared resistor puts the clock's common mode at 1.08 V at ss_cold
+(core stack table), where the core's tail needs it. The coupling time constant is 0.65 ns
+differential and 1.8 to 1.9 ns common mode.
+
+### Travelling-wave core
+
+presc_twdiv follows W. D. Kasperkovitz, "Frequency-dividers for ultra-high frequencies", Philips
+Technical Review 38 (1978/79), section "Divider-by-two based on the travelling-wave principle".
+Two lvt pairs (T1, T3) and (T2, T4) of 32 um share a 1.0 mA tail through the clocked pair T5, T6,
+and one ring of eight res_high_po resistors couples their drains and gates. Its coupling ratio is
+r = 0.35 (Rbl = 1.3 kohm, Ra = 0.7 kohm, Rc = 2.0 kohm). The paper's bipolar value of 0.75 does not
+hold the state with MOS pairs, because the holding pair's gain (1 - r) gm Rc falls below one
+(0.67 at ff_hot against 1.89 at r = 0.35).
+
+The core's analysis (`make design`, design/twdiv_design.py) models the ladder and the switching of
+the paper's fig. 10 and 11. It measures the master-slave divider's load on each drain in each step
+with an ac run of presc_msdiv, adds the core's own 14 fF, 20 fF of extracted wiring and 2 fF of top
+wire, and tabulates the clock path's stack at ss_cold and 1.62 V against Vdsat + 50 mV.
+
+| Figure of the analysis | Value |
+|---|---|
+| Divider's load on a drain, largest step (ss_hot) | 14.4 fF (target at most 15 fF) |
+| Drain capacitance, light and heavy steps (ss_hot) | 31.6 to 45.7 fF, 50.4 fF |
+| Step delay at 2.5 GHz, heaviest step, ss_hot | 78 ps (target at most 160 ps) |
+| Critical switching time at ff_cold and ff_hot | 1269 ps and 806 ps |
+| Against the measured clock's ramp at 1.0 GHz, 100 mVppd | 4.76 and 2.67 times (margin 2.0) |
+| Against a sine clock of the same swing | 2.87 and 1.61 times |
+| Tail and T5 at ss_cold, Vds against Vdsat + 50 mV | 0.199 against 0.200 V, 0.223 against 0.192 V |
+
+The measured clock ramp is the 20 to 80 % time of ckp - ckn (160 ps at ff_cold, 181 ps at ff_hot,
+division bench at 1.0 GHz and 100 mVppd) taken as 60 % of a linear ramp. The limited clock switches
+far faster than a sine of its swing, which at ff_hot never leaves the clocked pair's window, so the
+analysis's own choice of r from the sine clock is 0.30. The drawn core keeps 0.35 (Design failures,
+Travelling-wave core).
+
+### Master-slave divider
+
+presc_msdiv sums the core's phases through four 2.3 um MIM capacitors, (i1 + i2) onto g12 and
+(i3 + i4) onto g34, so a drain carries at most 14.4 fF of the divider. The summing nodes drive an lvt
+pair of 8 um on a 0.3 mA tail with 2.0 kohm loads, whose outputs are MIM-coupled onto the latch clock
+nodes sum12 and sum34. Every summing and clock node rests through a resistor on a clock bias derived
+from vss (an lvt diode, a copy of the clocked device, on a copy of the latch tail, plus a resistor
+lift), with time constants of 5.3 to 5.6 ns at the fast corners. Each latch has one clocked pair, so
+each latch output moves once a half period, and each hold device is twice as wide as its track
+device, so a latch holds through the clock crossing.
+
+### CML-to-CMOS converter
+
+The divider's outputs are MIM-coupled into two inverters, each biased at its own threshold by two
+equal res_high_po resistors, one from its own output and one from the other stage's output, and
+weakly cross-coupled to the other inverter. The crossing then sits at each inverter's threshold at
+every corner, which centres the duty cycle. A gated inverter drives out into 20 fF. A PMOS header of
+L = 0.35 um cuts the inverters in power-down, and out is held low by the gated inverter while hold is
+high.
+
+hold comes from a sky130_fd_sc_hd__dfrtp_1 of the kit, clocked by the first inverter's output with
+ready on its data and reset inputs. ready is therefore taken on a rising edge of that output, while
+out is low, and out first rises at its next falling edge with a whole high pulse.
+
+### Bias, power-down and ready
+
+A diode-connected nfet_01v8 (8 / 0.5 um) takes the 100 uA of ibias, and a PMOS mirror gives each
+block a copy into a local diode, so no bias line carries more than about 0.25 pF. The analysis puts
+each line's settling at 3.5 to 4.0 ns at ss_cold, and the wake bench measures 6.2 to 7.1 ns to within
+2 % over the corners (t_bias_ns). While pd is high, ibias is shunted to vss, every NMOS bias line is
+pulled to vss and the PMOS mirror's gate to vdd.
+
+ready is low while pd is high or while nb_ms is below the threshold of a starved inverter. A 1.2 /
+0.5 um copy of the mirror current then charges a 4.5 x 4.5 um MIM timer, and a threshold inverter
+raises ready once the timer has charged, 10.7 to 14.7 ns after pd falls and at least 4.4 ns after the
+last bias line has settled within 2 %. A supply ramp with pd low holds ready low until the bias current
+flows. Every path from vdd that is off in power-down has an off regular-Vt NMOS, an hvt PMOS or a
+PMOS of L at least 0.35 um.
+
+### Stability
+
+The converter's two self-bias loops split into a common-mode and a differential loop, and the input
+buffer has a common-mode loop. The stability bench reports the phase margin of each. A loop whose gain
+stays below one over frequency cannot ring and is reported as 180 degrees. That holds for the
+converter's differential loop and for the buffer's common-mode loop, whose output level is fixed by
+its tail current.
+
+### Layout of the core
+
+presc_twdiv is drawn by `layout/presc_twdiv.tcl` in Magic from the kit's device generators, and
+`make layout` writes `build/layout/presc_twdiv.gds`. T1 to T4 are split into two units each and
+placed ABCD over DCBA about a common centroid, with a dummy at each end of both rows. T5 and T6 are
+placed ABBA with end dummies, and the tail sits beside its diode with a dummy at each end. The twelve
+poly resistors form one array of two mirrored rows, phases 1 and 2 above the pairs and phases 3 and 4
+below, each row with a dummy at both ends. Every ring connection crosses the whole bundle of ring
+tracks, so the eight ring nets carry equal lengths of wire. A grounded track separates b1 from b3,
+the only neighbouring ring nets in antiphase. vss alone taps the substrate, through a ring around
+the cell and a tap row between each group of devices.
+
+![presc_twdiv as drawn](presc_twdiv_layout.png)
+
+The picture is written by `make picture` (layout/picture.py, with KLayout and the kit's layer
+colours) from the GDS of `make layout`: the Rc, Rbl and Ra array of phases 1 and 2 at the top, T1 to
+T4 about the ring bundle, the array of phases 3 and 4, then T5 and T6 and the tail at the bottom. The
+cell measures 35.25 x 84.65 um (2984 um2).
+
+Ra is drawn 4.89 um long against the 4.886 um of the design, because the generator and Magic's
+extraction give resistor lengths in steps of 0.01 um, and the schematic carries the drawn value. The
+schematic has no wire loads, because the extracted netlist carries them. `signoff/presc_twdiv.toml`
+checks the core alone with Magic and KLayout DRC, netgen LVS and Magic's capacitance extraction, and
+runs the core bench on the extracted netlist. Its planted fault lands the gate of T1 on the ring node
+b2 in the layout script, which LVS must catch. The other blocks are not drawn.
+
 ## Characteristics
 
 Figures of `signoff run signoff/prescaler.toml` in the CI run named in the README (signoff 1.6c,
@@ -53,24 +171,27 @@ Min and max are taken over the five corners, and typ is the tt figure.
 
 | Row | Limit | Min | Typ | Max | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 4.0025 | | div | extracted core |
-| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9983 | 3.9988 | 4.0018 | div | extracted core |
-| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9969 | 4.0017 | 4.0017 | div | extracted core |
-| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9979 | 4.0025 | 4.0052 | div | extracted core |
-| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 50.26 % | 50.91 % | 51.10 % | div | extracted core |
-| Supply current at 2.0 GHz, tt (idd) | at most 7.5 mA | | 4.60 mA | | div | extracted core |
-| Powered-down current at ff_hot (ipd) | at most 2 uA | | | 0.25 uA | wake | extracted core |
-| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 6.60 ns | 6.60 ns | 7.78 ns | wake | extracted core |
-| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9975 | | 4.0028 | div | extracted core |
-| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9969 | 4.0023 | 4.0065 | power_up | extracted core |
+| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 3.9986 | | div | extracted core |
+| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9989 | 4.0009 | 4.0010 | div | extracted core |
+| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9984 | 4.0018 | 4.0022 | div | extracted core |
+| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9986 | 3.9986 | 4.0026 | div | extracted core |
+| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 50.22 % | 50.95 % | 51.14 % | div | extracted core |
+| Supply current at 2.0 GHz, tt (idd) | at most 7.5 mA | | 4.87 mA | | div | extracted core |
+| Powered-down current at ff_hot (ipd) | at most 2 uA | | | 0.165 uA | wake | extracted core |
+| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 12.62 ns | 14.70 ns | 16.80 ns | wake | extracted core |
+| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9979 | | 4.0016 | div | extracted core |
+| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9986 | 3.9986 | 4.0026 | power_up | extracted core |
 | Phase margin of the self-bias loops (stability) | at least 45 deg | 102.4 deg | 113.5 deg | 118.5 deg | stability | extracted core |
-| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 5.69 % | | model | model, extracted core |
-| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9932 (ss_cold) | | 5.9153 (ss_hot), missed | div | extracted core |
-| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 20.82 mV | | model | model |
+| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 14.91 % | | model | model, extracted core |
+| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9951 (ss_hot) | | 4.0023 (ss_cold) | div | extracted core |
+| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 27.17 mV | | model | model |
+| Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | not built | | div | |
+| Swallow, modulus logic and flow rows | | | not built | | | |
 
 All inputs are 200 mVppd. The phase margin is that of the worst loop at each corner. Loops whose
 gain stays below one (the converter's differential loop and the buffer's common-mode loop) are
-reported as 180 deg and left out of the table.
+reported as 180 deg and left out of the table. The divide-by-five mode has no modulus input yet, so
+the division bench ignores its mc parameter and div5_tt reads 3.9986.
 
 The division ratio is the worst of 48 output periods after 40 ns, in input periods. Ratios differ
 from 4 by the period jitter of the seeded noise sources of the benches. The duty cycle and supply
@@ -78,39 +199,61 @@ current are taken over the same periods. The wake-up time runs from the fall of 
 output edge after which every period is four input periods within 5 %. The powered-down current is
 the mean supply current over the 20 ns before pd falls.
 
+The division bench also prints the differential clock at the core, 0.595 to 0.720 Vppd over the
+corners (clock_swing_vppd), the latch clock at 85 % of its half periods, 0.245 Vppd at ff_hot and
+1.0 GHz to 0.619 Vppd at ss_cold (latch_clock_end_vppd), and the pin swing, 0.194 to 0.198 Vppd
+(input_vppd). The supply current at 2.0 GHz is 4.32 mA at ss_cold to 5.57 mA at ff_hot.
+
+The core alone (`signoff run signoff/presc_twdiv.toml`, kind analog) passes Magic and KLayout DRC and
+netgen LVS, and its core bench on the extracted netlist reads core_div 1.9980 to 2.0018 over the corners
+at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01).
+
 ## Sensitivity
 
 ![Least dividing input against frequency](sensitivity.png)
 
-The least dividing input is the smallest EMF from which the output holds four input periods within
-0.01 of an input period. The points are the transistor sweep of `make sensitivity`
-(doc/sensitivity.csv), in steps of 25 mVppd up to 200 mVppd, with 48 output periods after 40 ns, so
-each point is an upper bound to within 25 mVppd. The lines are the model of `make model-sensitivity`
-(doc/model_sensitivity.csv). At ss_hot and 2.5 GHz neither the transistors nor the model divide.
+The least dividing input is the smallest EMF from which every judged output period holds four input
+periods within 0.01 of an input period. The points are the transistor window of `make sensitivity`
+(doc/sensitivity.csv): a bisection of vid from 10 to 400 mVppd to 5 % at each frequency from 0.5 to
+3.5 GHz in 0.25 GHz steps, each run judging 16 output periods after 10 ns. A point marked at 10 mVppd
+divides at the bottom of the range, and a point marked at 400 mVppd does not divide there. The dashed
+lines are the model of `make model-sensitivity` (doc/model_sensitivity.csv), over the 1.0 to 2.5 GHz
+of its parameters, and the dotted lines mark twice each corner's own core frequency, where the
+window is deepest.
 
-| fin | tt, sweep | tt, model | ss_hot, sweep | ss_hot, model | ff_hot, sweep | ff_hot, model |
-|---|---|---|---|---|---|---|
-| 1.0 GHz | 25 or less | 20.82 | 25 or less | 15.43 | 75 | 64.87 |
-| 1.5 GHz | 25 or less | 3.32 | 50 | 24.66 | 50 | 28.79 |
-| 2.0 GHz | 50 | 30.81 | 100 | 88.40 | 25 or less | 16.04 |
-| 2.5 GHz | 100 | 83.82 | none up to 200 | none up to 2000 | 100 | 87.13 |
+| fin | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| 0.5 GHz | 51.7 | 47.4 | 137.7 |
+| 0.75 GHz | 35.5 | 37.7 | 100.3 |
+| 1.0 GHz | 28.2 | 27.4 | 75.2 |
+| 1.25 GHz | 25.2 | 20.0 | 61.5 |
+| 1.5 GHz | 15.0 | under 10 | 48.8 |
+| 1.75 GHz | under 10 | 18.3 | 33.6 |
+| 2.0 GHz | under 10 | 37.7 | 20.0 |
+| 2.25 GHz | 21.8 | 71.0 | under 10 |
+| 2.5 GHz | 36.6 | 109.4 | 23.7 |
+| 2.75 GHz | 58.0 | 173.4 | 51.7 |
+| 3.0 GHz | 84.4 | none up to 400 | 84.4 |
+| 3.25 GHz | 122.7 | none up to 400 | 133.8 |
+| 3.5 GHz | 194.6 | none up to 400 | 212.2 |
+| Core's own frequency | 0.927 GHz | 0.765 GHz | 1.116 GHz |
 
-All figures are in mVppd. The model bench also searches the chain on transistors at 1.5 GHz to 5 %
-with its own shorter window, and finds 3.14 (tt), 23.31 (ss_hot) and 27.70 mVppd (ff_hot), against
-which the model reads 5.69, 5.79 and 3.93 % apart.
-
-Near 1.5 GHz at tt the core's own oscillation (0.7456 GHz, model bench) lies within 0.6 % of half the
-input frequency, so the chain divides from a few millivolts. There the least dividing input is set
-by the seeded noise against the 0.01 tolerance of the period, rather than by the core's locking range.
+All inputs are in mVppd. The core's own frequency is read with no input (vid = 0), where out runs at
+half of it. From 1.0 to 2.5 GHz every point needs at most 100 mVppd except ss_hot at 2.5 GHz
+(109.4 mVppd), and 2.0 GHz needs at most 37.7 mVppd at every corner. The window's lower edge is held
+by the limiting buffer's sharp clock, since the core holds its state statically while the clock
+switches faster than its critical switching time.
 
 ## Wake-up and power-down
 
 ![pd and out around wake-up at tt](wake.png)
 
 pd and out at tt for a 2.0 GHz, 200 mVppd input, with time counted from the fall of pd (`make
-records`, doc/wake.csv). While the bias lines settle, out carries a runt pulse to 1.24 V at 0.15 ns and
-a slow excursion to 1.35 V between 2.9 and 4.7 ns. It divides cleanly from 6.6 ns, the wake-up time at
-tt. The bias lines settle within 2 % in 6.1 to 7.1 ns over the corners (t_bias_ns of the wake bench).
+records`, doc/wake.csv). out stays at 0 V while the bias lines settle and until ready rises, and its
+first pulse at 14.6 ns is a whole one. The bias lines settle within 2 % in 6.2 to 7.1 ns over the
+corners (t_bias_ns of the wake bench), and ready rises 4.4 ns or more after the last of them. The
+wake bench counts every pulse on out after pd falls that misses 10 % or 90 % of vdd or is narrower
+than a quarter of an output period (runts), and reads 0 at every corner (CI run).
 
 ## Waveforms
 
@@ -118,24 +261,23 @@ tt. The bias lines settle within 2 % in 6.1 to 7.1 ns over the corners (t_bias_n
 
 The four core phases and out at tt for a 2.0 GHz, 200 mVppd input, 40 to 44 ns into the run (`make
 records`, doc/phases.csv). The phases move at 1.0 GHz and fall in the order i1, i2, i3, i4, each half
-an input period after the one before, and out toggles at 0.5 GHz with a duty cycle of 50.9 %.
+an input period after the one before, and out toggles at 0.5 GHz.
 
 ## Mismatch
 
-Thirty fixed-seed mismatch samples at tt and 200 mVppd (`make mismatch`, doc/mismatch.md):
-
-| fin | Ratio, mean | Ratio, sigma | Ratio, worst | Duty, mean | Duty, sigma |
-|---|---|---|---|---|---|
-| 1.0 GHz | 4.0001 | 0.0013 | 3.9980 | 50.49 % | 0.08 % |
-| 2.0 GHz | 4.0000 | 0.0028 | 4.0044 | 50.89 % | 0.16 % |
+The mismatch row runs 10 fixed-seed samples at tt, 2.0 GHz and 200 mVppd, and reads 3.9979 to 4.0016
+(CI run). The record of thirty samples at 1.0 and 2.0 GHz (`make mismatch`, doc/mismatch.md) was
+made on the design before the divider's summing pair and has not been made again since.
 
 ## Period jitter
 
-ngspice devices are silent in transient, so the benches add seeded noise currents across the core's
-drain pairs and across both latches, sized from `.noise` of the blocks (design/noise.py). The period
-jitter they cause is an estimate, not a simulated noise figure. From 200 mVppd it is 0.40 to 0.97 ps rms
-over the corners and frequencies (jitter_ps of the division bench, CI run), and 0.51 ps (1.0 GHz) and
-0.54 ps (2.0 GHz) mean over the thirty mismatch samples at tt.
+ngspice devices are silent in transient, so the benches add seeded noise across the core's drain
+pairs, across both latches, across the outputs of the input pair and across each 50 ohm source,
+sized from the physical noise densities of those nodes (design/noise.py). A floating source across a
+pair carries a quarter of the two nodes' summed density, because it moves their difference twice
+over. The period jitter that these sources cause is an estimate, not a simulated noise figure: from
+200 mVppd it is 0.30 to 0.57 ps rms over the corners at 1.0 to 2.0 GHz (jitter_ps of the division
+bench, CI run). The noise of the other devices of the chain is not included.
 
 ## Real-number model
 
@@ -150,45 +292,51 @@ core's own frequency FREE_FREQUENCY, so a failure shows as a wrong period. out i
 or the supply or bias is missing, and its first edge comes WAKE_DELAY after pd falls.
 
 Every parameter comes from block runs that the model bench (`model`, meas/model.py) makes at the
-corner it is called for. The buffer is run in the whole chain at 10 and 400 mVppd for its gain and
-its limit, the core with the master-slave divider and converter is clocked by the buffer's own
-limiter, whose gates are driven in series with the outputs of the first stage (input pins grounded),
-so that the limiter sets the clock's common mode, source resistance and capacitance, and it is
-searched for its least dividing clock to 7 %, one core run with no clock gives its own frequency, and
-the wake bench gives the wake-up delay. A search run judges 16 output periods after 10 ns, where the
-division rows judge 48 after 40 ns, so that the bench fits in CI. Where the core does not divide up to
-the buffer's clock limit, the model takes a least clock 7 % above that limit. `model/verilator.py`
-writes the parameters into `prescaler_parameters.svh` and builds the model with its testbench
-(`model/bench.sv`, `verilator --binary --timing -Wall`). Values at tt (CI run):
+corner it is called for, through the netlists that signoff hands it. The buffer is run in the whole
+chain at 10 and 400 mVppd at 1.0, 1.5, 2.0 and 2.5 GHz for its gain and its limit. The core with the
+master-slave divider and converter is clocked by the buffer's own limiter, whose gates are driven in
+series with the outputs of the first stage (input pins grounded), and searched for its least dividing
+clock to 7 %. One core run with no clock gives its own frequency, and the wake bench gives the
+wake-up delay. The bench then searches the whole chain on transistors for its least dividing input at
+1.5 GHz to 5 %, runs the model's own search, and prints agree_pct. A search run judges 8 output
+periods after 10 ns, where the division rows judge 48 after 40 ns, so that the bench fits in CI. The
+core runs carry the seeded noise of the core and the latches but not that of the input pair and the
+50 ohm sources, which the chain search carries. Where the core does not divide up to the buffer's
+clock limit, the model takes a least clock 7 % above that limit. `model/verilator.py` writes the
+parameters into `prescaler_parameters.svh` and builds the model with its testbench (`model/bench.sv`,
+`verilator --binary --timing -Wall`). Values at tt (CI run):
 
 | fin | Gain (pins to core) | Clock limit | Least clock | Model's least input |
 |---|---|---|---|---|
-| 1.0 GHz | 7.78 | 0.829 Vppd | 0.156 Vppd | 20.82 mVppd |
-| 1.5 GHz | 7.30 | 0.828 Vppd | 0.0235 Vppd | 3.32 mVppd |
-| 2.0 GHz | 6.60 | 0.824 Vppd | 0.193 Vppd | 30.81 mVppd |
-| 2.5 GHz | 5.89 | 0.815 Vppd | 0.426 Vppd | 83.82 mVppd |
+| 1.0 GHz | 7.80 | 0.829 Vppd | 0.202 Vppd | 27.17 mVppd |
+| 1.5 GHz | 7.15 | 0.828 Vppd | 0.0782 Vppd | 11.32 mVppd |
+| 2.0 GHz | 6.78 | 0.823 Vppd | 0.0696 Vppd | 10.63 mVppd |
+| 2.5 GHz | 5.89 | 0.815 Vppd | 0.252 Vppd | 46.02 mVppd |
 
-The core's own frequency is 0.7456 GHz and the wake-up delay 6.60 ns. The pins see 0.963 (2.5 GHz) to
-0.978 (1.0 GHz) of the source EMF.
+The core's own frequency is 0.889 GHz (read with the clock at its common mode, where the sensitivity
+window's run with no input reads 0.927 GHz) and the wake-up delay 14.70 ns. The pins see 0.964
+(2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
 
 The same bench searches the whole chain on transistors at 1.5 GHz to 5 % and compares it with the
 model's own search:
 
 | Figure at 1.5 GHz, tt | Value |
 |---|---|
-| Least dividing input, transistors (whole chain, extracted core) | 3.137 mVppd |
-| Clock at the core at that input, transistors | 0.0227 Vppd |
-| Least dividing input, model | 3.315 mVppd |
-| agree_pct = 100 abs(model / transistors - 1) | 5.69 % (limit 20 %) |
+| Least dividing input, transistors (whole chain, extracted core) | 13.31 mVppd |
+| Clock at the core at that input, transistors | 0.0921 Vppd |
+| Least dividing input, model | 11.32 mVppd |
+| agree_pct = 100 abs(model / transistors - 1) | 14.91 % (limit 20 %) |
 
-The model's sensitivity is 20.82 mVppd at 1.0 GHz against the stretch target of 100 mVppd. With the
-input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the model bench at tt reads
-959, 73 and 1164 mVppd at 1.0, 1.5 and 2.0 GHz (`make model-fault`, doc/model_fault.md).
+At ss_hot and ff_hot the bench reads 8.84 and 6.55 % (`make model-sensitivity`). Against the
+sensitivity window (doc/model_sensitivity.csv) the model lies within 1.7 to 10.5 % at 1.0 GHz, and
+within 7 to 26 % at 1.5 to 2.5 GHz at tt and ss_hot and at 1.5 GHz at ff_hot. At ff_hot it reads 39 %
+under the window at 2.0 GHz and 47 % over it at 2.5 GHz, near the bottom of the window, where the
+window's runs judge 16 periods and carry the noise of the input pair and the 50 ohm sources that the
+model's core runs leave out. Points where the window divides at its bottom of 10 mVppd give no
+agreement. The model's sensitivity is
+27.17 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
 
-## Layout
-
-![presc_twdiv as drawn](presc_twdiv_layout.png)
-
-presc_twdiv measures 35.25 x 84.65 um (2984 um2). It passes Magic and KLayout DRC and netgen LVS
-against its schematic, and its extracted netlist (197 fF of wiring) is the one that every chain
-bench simulates. The other blocks are not drawn.
+With the input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the buffer's gain
+falls from 5.9 to 7.8 to 0.16 to 0.18, and the model bench at tt reads 1227, 458, 383 and 1412 mVppd at
+1.0, 1.5, 2.0 and 2.5 GHz (`make model-fault`, doc/model_fault.md). The chain on transistors then does
+not divide at 1.5 GHz up to 250 mVppd, so the bench has nothing to compare and exits with a failure.

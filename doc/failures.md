@@ -282,6 +282,13 @@ that density, and every pair source was twice too large in sigma (4.5 in place o
 core, 2.9 in place of 1.46 uA on the latches). The period jitter of the benches was overstated by
 about two.
 
+**CI took 25 min 45 s.** With the noise sources at the input, the first clean-clone run of this
+design took 25 min 45 s on 8 cores. The sign-off tool starts the benches in the order of the
+configuration, so the model bench started after 12 min and its last rounds of searches ran alone
+for about 1.5 min, and the core's own configuration, started once the chain's faults began, ran
+5.6 min beside two fault runs. The model bench is now listed first, and the core bench settles for
+20 ns in place of 40 ns before its 48 judged periods. The next run took 23 min 49 s.
+
 ## Model bench
 
 **Own frequency from a nearly locked run.** The first model bench took the core's own frequency from
