@@ -29,7 +29,7 @@ cwire_cbias cbias vss 5f
 * phase summing
 * Each drain carries one small capacitor, and the phases are summed on the buffer's gates before
 * any device limits them. A drain sees the whole 14.4 fF where its two summed phases move apart
-* and -7.6 to +8.9 fF where they move together (drain load table of twdiv_design.py, ss_hot).
+* and -4.4 to +9.7 fF where they move together (drain load table of twdiv_design.py, ss_hot).
 xcs1 i1 g12 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xcs2 i2 g12 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xcs3 i3 g34 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -44,8 +44,8 @@ cwire_g34 g34 vss 11f
 
 * summing buffer
 * 3 x the diode, 0.3 mA. The g34 device draws from buf12, so buf12 rises with i1 + i2.
-* 2.0 kohm loads leave 0.29 Vppd of latch clock at the end of a half period, where 1.2 kohm left
-* 0.19 (div, ff_hot, 1.0 GHz, vid 0.2, latch_clock_end_vppd)
+* The pair does not limit on its 0.17 V input, so its 2.0 kohm loads set the latch clock, 0.25 Vppd at
+* the end of a half period at the weakest point (div, ff_hot, 1.0 GHz, vid 0.2, latch_clock_end_vppd).
 xsbtail sbtail nb_ms vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
 xsb12 buf34 g12 sbtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xsb34 buf12 g34 sbtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
