@@ -28,7 +28,7 @@ yet and stands in `signoff/pending`.
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 23 min 49 s given under Commands. Every bench simulates the extracted
+clone in the run of 23 min 32 s given under Commands. Every bench simulates the extracted
 travelling-wave core and the other blocks as schematic netlists with junction areas and wire
 estimates. The worst value over the corners of each row is given. Ratios differ from 4 by the period
 jitter that the seeded noise sources of the benches cause, 0.30 to 0.57 ps rms over the corners at
@@ -103,9 +103,9 @@ Records outside CI, each named with its make target:
 CI, each from `signoff sim` runs, and `JOBS=N` sets the runs they start at once. The sensitivity
 window took 74 min with JOBS=5 on 8 cores. `make test` runs the unit tests beside the sign-off runs,
 and starts the core's configuration once the chain's run has reached its planted faults. `.ci/run`
-runs `make test` on a fresh clone, and with an empty HOME on 8 cores the last run took 23 min 49 s.
-The run before it, with the model bench listed after the division runs and the core bench settling
-for 40 ns, took 25 min 45 s.
+runs `make test` on a fresh clone, and with an empty HOME on 8 cores the last run took 23 min 32 s
+and the one before it 23 min 49 s. An earlier run of the same circuits, with the model bench listed
+after the division runs and the core bench settling for 40 ns, took 25 min 45 s.
 
 ## Tools
 
