@@ -16,11 +16,22 @@ $(PYTHON):
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
 
-sim: $(PYTHON) layout
-	signoff sim signoff/prescaler.toml div --corner tt --samples 0 --at mc=0
+# every division row at tt, each at its own frequency and modulus
+sim: $(PYTHON) layout logic
+	signoff sim signoff/prescaler.toml div --corner tt --samples 0 -j $(JOBS)
 
 design: $(PYTHON)
 	$(PYTHON) design/twdiv_design.py
+
+# the modulus logic mapped on the kit's cells by Yosys and typed out as SPICE under build/logic
+.PHONY: logic
+LOGIC_PINS := clk mc ready request0 request1 request2 request3
+logic:
+	@mkdir -p build/logic
+	@rm -f build/logic/presc_dmlogic.json build/logic/presc_dmlogic.spice
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/synth.tcl > /dev/null
+	python3 rtl/spice_netlist.py build/logic/presc_dmlogic.json --top presc_dmlogic --pins $(LOGIC_PINS) \
+		--out build/logic/presc_dmlogic.spice
 
 # magic exits 0 after a script error, so the gds is removed first and its absence is the failure
 layout:
@@ -38,20 +49,20 @@ JOBS ?= $(shell nproc)
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_1v62_low_rc,ff_hot_1v62_high_rc,ff_cold_high_rc
 
 # each point's least dividing input by bisection, every run a signoff sim call of its own
-sensitivity: $(PYTHON) layout
+sensitivity: $(PYTHON) layout logic
 	@rm -rf build/sensitivity
 	$(PYTHON) meas/sweeps.py window build/sensitivity --config design/sensitivity.toml --jobs $(JOBS) \
 		> build/sensitivity.csv
 	mv build/sensitivity.csv doc/sensitivity.csv
 
-mismatch: $(PYTHON) layout
+mismatch: $(PYTHON) layout logic
 	-signoff sim signoff/prescaler.toml div --corner tt --samples 30 -j $(JOBS) --at fin=1e9,2e9 --at vid=0.2 --at mc=0 \
 		--out build/mismatch
 	$(PYTHON) meas/sweeps.py mismatch build/mismatch > build/mismatch.md
 	mv build/mismatch.md doc/mismatch.md
 
 # the stability deck takes no input signal, so it runs on its own
-crossings: $(PYTHON) layout
+crossings: $(PYTHON) layout logic
 	-signoff sim design/crossings.toml div --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--at fin=1e9,2e9 --at vid=0.2 --at mc=0 --out build/crossings
 	-signoff sim design/crossings.toml wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
@@ -62,7 +73,7 @@ crossings: $(PYTHON) layout
 	mv build/crossings.md doc/crossings.md
 
 # waveforms for the datasheet's plots, from one signoff sim run at tt
-records: $(PYTHON) layout
+records: $(PYTHON) layout logic
 	@rm -rf build/records
 	signoff sim design/records.toml phases wake --corner tt --samples 0 -j 2 --at fin=2e9 --at vid=0.2 \
 		--out build/records
@@ -71,13 +82,39 @@ records: $(PYTHON) layout
 	mv build/phases.csv doc/phases.csv
 	mv build/wake.csv doc/wake.csv
 
+# pd rising at four points of the output period, at tt and ss_cold (doc/park.md)
+.PHONY: park first-pulse
+park: $(PYTHON) layout logic
+	@rm -rf build/park
+	-signoff sim design/park.toml park --corner tt,ss_cold --samples 0 -j $(JOBS) --at fin=2e9 --at vid=0.2 \
+		--at phase=0,0.25,0.5,0.75 --out build/park
+	$(PYTHON) meas/records.py park build/park --config design/park.toml > build/park.md
+	mv build/park.md doc/park.md
+
+# division by five at 1.0 and 2.0 GHz at every corner, with the request margin (doc/div5.md)
+.PHONY: div5
+div5: $(PYTHON) layout logic
+	@rm -rf build/div5
+	-signoff sim signoff/prescaler.toml div --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) \
+		--at fin=1e9,2e9 --at vid=0.2 --at mc=1 --out build/div5
+	$(PYTHON) meas/records.py div5 build/div5 --config signoff/prescaler.toml > build/div5.md
+	mv build/div5.md doc/div5.md
+
+# the first output pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (doc/first_pulse.md)
+first-pulse: $(PYTHON) layout logic
+	@rm -rf build/first-pulse
+	-signoff sim signoff/prescaler.toml wake --corner ss_cold --samples 0 -j $(JOBS) --at fin=2e9,2.5e9 --at vid=0.2 \
+		--out build/first-pulse
+	$(PYTHON) meas/records.py first-pulse build/first-pulse --config signoff/prescaler.toml > build/first_pulse.md
+	mv build/first_pulse.md doc/first_pulse.md
+
 # the datasheet's plots, drawn from the committed records in doc/ alone
 plots: $(PYTHON)
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) meas/plots.py
 
 # the model bench at tt, ss_hot and ff_hot against the transistor window of make sensitivity
-model-sensitivity: $(PYTHON) layout
+model-sensitivity: $(PYTHON) layout logic
 	-MODEL_JOBS=$(JOBS) signoff sim signoff/prescaler.toml model --corner tt,ss_hot,ff_hot -j 1 \
 		--out build/model-sensitivity
 	$(PYTHON) meas/sweeps.py model build/model-sensitivity --transistor doc/sensitivity.csv \
@@ -90,7 +127,7 @@ FAULT_COPY := build/fault-copy
 model-fault: $(PYTHON)
 	rm -rf $(FAULT_COPY)
 	git clone --quiet . $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -p1 < tests/faults/coupling_small.patch && $(MAKE) layout
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/coupling_small.patch && $(MAKE) layout logic
 	-cd $(FAULT_COPY) && signoff sim signoff/prescaler.toml model --corner tt --out $(CURDIR)/build/model-fault
 	$(PYTHON) meas/sweeps.py fault build/model-sensitivity build/model-fault > build/model_fault.md
 	mv build/model_fault.md doc/model_fault.md
@@ -101,7 +138,7 @@ unit: $(PYTHON)
 # The chain's configuration runs first. Its planted faults leave most cores idle, so the other
 # configurations start once build/signoff/prescaler/faults appears, or once the chain's run ends.
 MAIN_CONFIG := signoff/prescaler.toml
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) layout logic
 	@mkdir -p build
 	@rm -rf build/signoff/prescaler
 	@status=0; \

@@ -1,5 +1,5 @@
 prescaler input buffer, loaded by the core and the rest of the chain
-.param fin=1.5e9 vid=0.02 stop=20n
+.param fin=1.5e9 vid=0.02 stop=20n mc=0
 .csparam stop={stop}
 .include $ROOT/cells/prescaler.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -19,7 +19,11 @@ rsourcen sourcen inn 50
 vpdin pdin 0 {vdd}
 xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 
-xdut vdd 0 inp inn ibias pd out prescaler
+* modulus control held at mc through a kit inverter
+vmcin mcin 0 {vdd*(1-mc)}
+xmcdriver mcin 0 0 bench bench mc sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 inp inn ibias pd mc out prescaler
 cload out 0 20f
 
 * The input starts the core even at 10 mVppd (i1 and i3 in antiphase at tt, 1.0 GHz), and the gain

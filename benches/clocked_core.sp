@@ -1,8 +1,9 @@
 prescaler core with its master-slave divider and converter, clocked by the buffer's limiter
-.param fin=1.5e9 clock=0.1 settle=10n periods=18
+.param fin=1.5e9 clock=0.1 settle=10n periods=18 mc=0
 .csparam fin={fin}
 .csparam settle={settle}
 .csparam periods={periods}
+.include $ROOT/cells/prescaler.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
@@ -22,38 +23,32 @@ cwire_gatep gatep 0 4f
 cwire_gaten gaten 0 4f
 xlimiter vdd 0 gatep gaten nb_in ckp ckn presc_inbuf_limiter
 
-* power-down held low through a kit inverter
-vpdin pdin 0 {vdd}
+* power-down through a kit inverter, high for the first 5 ns so the logic starts in reset
+vpdin pdin 0 pwl(0 0 5n 0 5.2n {vdd})
 xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 
+* modulus control held at mc through a kit inverter
+vmcin mcin 0 {vdd*(1-mc)}
+xmcdriver mcin 0 0 bench bench mc sky130_fd_sc_hd__inv_2
+
 * the chain with its buffer split at the limiter's gates
-xbias vdd 0 ibias pd nb_in nb_tw nb_ms pdb ready presc_bias
+xbias vdd 0 ibias pd nb_in nb_tw nb_ms nb_ps pdb ready presc_bias
 xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv
-xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv
-xcml2cmos vdd 0 op on pd pdb ready out presc_cml2cmos
+xmsdiv vdd 0 i1 i2 i3 i4 nb_ms mp mn op on presc_msdiv
+xphsel vdd 0 mp mn op on request0 request1 request2 request3 nb_ps pd selp seln presc_phsel
+xdmlogic vdd 0 clk mc ready request0 request1 request2 request3 presc_dmlogic
+xcml2cmos vdd 0 selp seln pd pdb ready out clk presc_cml2cmos
 cload out 0 20f
 
-* wire estimates of the top
-cwire_nb_in nb_in 0 15f
-cwire_nb_tw nb_tw 0 15f
-cwire_nb_ms nb_ms 0 20f
-cwire_pdb pdb 0 20f
-cwire_pd pd 0 20f
-cwire_ckp ckp 0 6f
-cwire_ckn ckn 0 6f
-cwire_i1 i1 0 8f
-cwire_i2 i2 0 8f
-cwire_i3 i3 0 8f
-cwire_i4 i4 0 8f
-cwire_op op 0 5f
-cwire_on on 0 5f
-cwire_out out 0 5f
+* the top's wire estimates
+xwires 0 nb_in nb_tw nb_ms nb_ps pdb pd ready ckp ckn i1 i2 i3 i4 mp mn op on selp seln request0 request1 request2 request3
++ clk mc out presc_wires
 
 * seeded noise, sized as in the division bench
-inoise13 i1 i3 dc 0 trrandom(2 5p 0 2.23u 0)
-inoise24 i2 i4 dc 0 trrandom(2 5p 0 2.23u 0)
-inoisemaster xmsdiv.mp xmsdiv.mn dc 0 trrandom(2 5p 0 1.46u 0)
-inoiseslave op on dc 0 trrandom(2 5p 0 1.46u 0)
+inoise13 i1 i3 dc 0 trrandom(2 20p 0 1.11u 0)
+inoise24 i2 i4 dc 0 trrandom(2 20p 0 1.11u 0)
+inoisemaster mp mn dc 0 trrandom(2 20p 0 0.73u 0)
+inoiseslave op on dc 0 trrandom(2 20p 0 0.73u 0)
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ prescaler self-bias loop stability
 .param fin=2e9 vid=0.2
 .include $ROOT/cells/presc_cml2cmos.spice
 .include $ROOT/cells/presc_inbuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -19,6 +20,9 @@ xb vdd 0 vsup pd pd cn inb outb fbb ina outa dummy presc_cml2cmos_stage
 cload drive 0 20f
 cwire_drive drive 0 10f
 cwire_dummy dummy 0 10f
+* the logic clock and the release flip-flop on the first stage, and the modulus logic on clk
+xclock vdd 0 outa outb vdd clk enable presc_cml2cmos_clock
+xlogic vdd 0 clk 0 vdd request0 request1 request2 request3 presc_dmlogic
 .ends cml2cmos_open
 
 * The feedback and cross resistors are equal, so the two self-bias loops of the converter split
@@ -50,7 +54,7 @@ idmi2 0 fbdmi2 dc 0 ac 1 180
 * Each copy has its own bias block, sources, second stage and core, so the two injections do not couple.
 vbench bench 0 {vdd}
 ibiasv bench ibiasv 100u
-xbiasv vdd 0 ibiasv 0 nb_inv nb_twv nb_msv pdbv readyv presc_bias
+xbiasv vdd 0 ibiasv 0 nb_inv nb_twv nb_msv nb_psv pdbv readyv presc_bias
 rsourcepv inpv 0 50
 rsourcenv innv 0 50
 xinbufv vdd 0 inpv innv nb_inv firstpv firstnv tapv commonv presc_inbuf_stage
@@ -61,7 +65,7 @@ xtwdivv vdd 0 ckpv cknv nb_twv i1v i2v i3v i4v presc_twdiv
 vinbufv commonv tapv dc 0 ac 1
 
 ibiasi bench ibiasi 100u
-xbiasi vdd 0 ibiasi 0 nb_ini nb_twi nb_msi pdbi readyi presc_bias
+xbiasi vdd 0 ibiasi 0 nb_ini nb_twi nb_msi nb_psi pdbi readyi presc_bias
 rsourcepi inpi 0 50
 rsourceni inni 0 50
 xinbufi vdd 0 inpi inni nb_ini firstpi firstni tapi commoni presc_inbuf_stage

@@ -1,4 +1,4 @@
-.subckt presc_bias vdd vss ibias pd nb_in nb_tw nb_ms pdb ready
+.subckt presc_bias vdd vss ibias pd nb_in nb_tw nb_ms nb_ps pdb ready
 
 * pd buffer
 * minimum inverters, each drives only a few gates
@@ -19,6 +19,7 @@ xpdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd
 xpin nb_in pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 xptw nb_tw pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 xpms nb_ms pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xpps nb_ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 
 * power-down clamps
 * 2 um shunt takes the 100 uA bench current at 40 mV (tt)
@@ -28,6 +29,7 @@ xpgoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffin nb_in pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xofftw nb_tw pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffms nb_ms pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffps nb_ps pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready
 * The timer charges from a copy of the reference current and is held empty while pd is high or
@@ -55,6 +57,7 @@ cwire_pg pg vss 20f
 cwire_in nb_in vss 30f
 cwire_tw nb_tw vss 30f
 cwire_ms nb_ms vss 30f
+cwire_ps nb_ps vss 30f
 cwire_starved starved vss 2f
 cwire_timer timer vss 3f
 cwire_timerb timerb vss 2f

@@ -51,7 +51,28 @@ cwire_vsup vsup vss 10f
 
 .ends presc_cml2cmos_header
 
-.subckt presc_cml2cmos vdd vss inp inn pd pdb ready out
+.subckt presc_cml2cmos_clock vdd vss outa outb ready clk enable
+
+* logic clock
+* One inverter from outb gives clk the rising edge of outa, where out falls, with a sharp edge for
+* the registers. It sits on vdd, not on the header, so clk rests high in power-down and no register
+* clock floats. outa carries an equal inverter and load to keep the two stages alike.
+* 3 / 6 um into about 26 fF (nine register clocks, the logic's own clock wire and the top's)
+xclockn clk outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclockp clk outb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xbalancen balance outa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbalancep balance outa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* stands in for the register clocks and the wire on clk
+cwire_balance balance vss 26f
+
+* output release
+* ready is taken on a rising edge of clk, where out falls, so enable reaches the gate while out is
+* low and the first high pulse is a whole one (101.8 % of the second at ss_cold and 2.5 GHz)
+xrelease clk ready ready vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
+
+.ends presc_cml2cmos_clock
+
+.subckt presc_cml2cmos vdd vss inp inn pd pdb ready out clk
 
 xheader vdd vss pd vsup presc_cml2cmos_header
 
@@ -59,17 +80,25 @@ xheader vdd vss pd vsup presc_cml2cmos_header
 xa vdd vss vsup pd hold inp ina outa outa inb outb out presc_cml2cmos_stage
 xb vdd vss vsup pd hold inn inb outb outb ina outa dummy presc_cml2cmos_stage
 
-* output release
-* ready is taken on a rising edge of outa, while out is low, so out first rises at the next
-* falling edge of outa and its first high pulse is a whole one (1.017 ns against 1.017 ns for the
-* later ones, wake, tt, 2.0 GHz)
-xrelease outa ready ready vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
-* 1 / 2 um drives the gating devices of both stages, 22 um of gate
-xholdn hold enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclock vdd vss outa outb ready clk enable presc_cml2cmos_clock
+
+* output gate, hold = not (enable and not pd)
+* pd closes the gate through its own inverter rather than through pdb, ready and the release
+* flip-flop, which lag pd by 0.15 to 0.25 ns and 0.7 to 1.2 ns, so out gives no last pulse as the
+* macro parks. hold then rises 0.12 ns (tt) to 0.21 ns (ss_cold) after pd crosses vdd/2.
+* 2 / 4 um, with an hvt pmos because it is off in power-down
+xparkn park pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xparkp park pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um lifts the 22 um of gate on hold, and the 2 / 2 um series pair pulls down like the single
+* 1 um device it replaces
+xholdn hold enable stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdnpark stack park vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xholdp hold enable vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdppark hold park vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 
 cwire_dummy dummy vss 10f
 cwire_enable enable vss 2f
 cwire_hold hold vss 5f
+cwire_park park vss 2f
 
 .ends presc_cml2cmos

@@ -1,4 +1,4 @@
-.subckt presc_msdiv vdd vss i1 i2 i3 i4 nb_ms op on
+.subckt presc_msdiv vdd vss i1 i2 i3 i4 nb_ms mp mn op on
 
 * local bias
 xdiode nb_ms nb_ms vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16

@@ -32,6 +32,11 @@ def floating_density(total):
     return total / 4
 
 
+# Each source holds its value for 20 ps, so its noise is white to 25 GHz, about five times the
+# widest bandwidth of a node it drives, and the runs take far fewer steps than with 5 ps.
+STEP = 20e-12
+
+
 def trrandom_sigma(density, step):
     # a white current of density S held for steps of ts has variance S / (2 ts)
     return math.sqrt(density / (2 * step))
@@ -54,7 +59,7 @@ SOURCES = {
 
 
 def main():
-    step = 5e-12
+    step = STEP
     for name, (resistance, transconductance) in PAIRS.items():
         density = pair_density(resistance, transconductance)
         sigma = trrandom_sigma(floating_density(density), step)

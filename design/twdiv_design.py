@@ -438,7 +438,7 @@ def stack_deck(corner=STACK_CORNER, pdk_root=None, root=ROOT):
         bias_instance(root=root),
         "xinbuf vdd 0 inp inn nb_in ckp ckn presc_inbuf",
         "xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv",
-        "xmsdiv vdd 0 i1 i2 i3 i4 nb_ms op on presc_msdiv",
+        "xmsdiv vdd 0 i1 i2 i3 i4 nb_ms mp mn op on presc_msdiv",
         ".control",
         "set num_threads=1",
         "op",
@@ -547,7 +547,7 @@ def load_deck(corner, pdk_root=None, root=ROOT, ratio=RATIO):
                          f"ac {changes[drain]:.4f}")
             measures.append((f"load{drain + 1}{suffix}", f"vi{drain + 1}{suffix}", changes[drain]))
         drains = " ".join(f"i{drain + 1}{suffix}" for drain in range(4))
-        lines.append(f"xmsdiv{suffix} vdd 0 {drains} nb_ms{suffix} op{suffix} on{suffix} presc_msdiv")
+        lines.append(f"xmsdiv{suffix} vdd 0 {drains} nb_ms{suffix} mp{suffix} mn{suffix} op{suffix} on{suffix} presc_msdiv")
     lines += [".control", "set num_threads=1", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
     for name, source, change in measures:
         lines += [f"let {name} = imag(-i({source}))/(2*pi*{LOAD_FREQUENCY:g}*{change:.4f})",

@@ -29,12 +29,13 @@ BUFFER_STOP = 14e-9
 BUFFER_SETTLE = 8e-9
 
 # searches
-# A search run judges 8 output periods after 10 ns, far fewer than the division rows, so that the
+# A search run judges 8 output periods after 25 ns, far fewer than the division rows, so that the
 # bench fits in CI. Judged over 16 periods at tt, every failing run failed on its first one, and over 8
-# the latest first failure came at the fifth. Near its threshold a run locks only 10 to 13 ns after its
-# start, so the settling time stays. The transistor and the core searches use the same window, so
+# the latest first failure came at the fifth. Each deck holds pd high for its first 5 ns so that the
+# modulus logic starts in reset, and ready releases out 10.7 to 14.7 ns after pd falls, so 25 ns
+# leaves out a few periods to lock. The transistor and the core searches use the same window, so
 # both judge alike.
-SEARCH_SETTLE = 10e-9
+SEARCH_SETTLE = 25e-9
 SEARCH_PERIODS = 8
 RATIO_TOLERANCE = 0.01
 # the free run lasts 24 input periods of 2.5 GHz after settling, about ten output periods at ss_hot

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,8 +17,14 @@ RUNT_HIGH = 0.9
 # a pulse narrower than this fraction of the output period counts as a runt
 RUNT_WIDTH = 0.25
 IPD_WINDOW = 20e-9
+# the park record must run this many output periods after pd rises, and out must have run steadily
+# for this many periods before
+PARK_TAIL = 3
+PARK_RUNNING = 4
 PD_HIGH = 0.9
 RATIO = 4
+# output period in input periods for each level of mc
+MODULUS = {0: 4, 1: 5}
 CORE_RATIO = 2
 # the latch clock is read this far into each of its half periods, where its coupling has drooped
 # most and the next step of the core has not begun
@@ -78,6 +85,51 @@ def read_positive(variable):
     return value
 
 
+def read_modulus(directory):
+    """The commanded modulus of a division run, from the last .param that sets mc in the deck the
+    run simulated (ngspice keeps the last one). signoff sets SIGNOFF_MC only for rows that name mc,
+    so where it is set it must agree with the deck."""
+    path = Path(directory) / "run.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}")
+
+    text = None
+    in_param = False
+    for line in lines:
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".param"):
+            in_param, body = True, stripped[len(".param"):]
+        elif in_param and stripped.startswith("+"):
+            body = stripped[1:]
+        else:
+            in_param = False
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
+            if name.lower() == "mc":
+                text = value
+    if text is None:
+        raise MeasurementError(f"{path} sets no mc")
+    modulus = modulus_of(text, f"mc in {path}")
+
+    variable = os.environ.get("SIGNOFF_MC")
+    if variable is not None and modulus_of(variable, "SIGNOFF_MC") != modulus:
+        raise MeasurementError(f"SIGNOFF_MC={variable} and the deck's mc={text} disagree")
+    return modulus
+
+
+def modulus_of(text, source):
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasurementError(f"{source} is not a number: {text!r}")
+    if level not in MODULUS:
+        raise MeasurementError(f"{source} must be 0 or 1: {text!r}")
+    return MODULUS[int(level)]
+
+
 # waveform helpers
 
 def crossings(time, values, level, rising):
@@ -136,7 +188,7 @@ def worst_and_jitter(ratios, fin, nominal):
     return worst, 1e12 * np.sqrt(np.mean(deviations ** 2))
 
 
-def divider_figures(time, out, supply, fin, vdd, settle):
+def divider_figures(time, out, supply, fin, vdd, settle, modulus=RATIO):
     level = vdd / 2
     ratios, rises, whole = period_ratios(time, out, level, fin, settle)
     if whole:
@@ -149,7 +201,7 @@ def divider_figures(time, out, supply, fin, vdd, settle):
         duty = high_fraction(time, out, level, settle, time[-1])
         current = -mean_between(time, supply, settle, time[-1])
 
-    worst, jitter = worst_and_jitter(ratios, fin, RATIO)
+    worst, jitter = worst_and_jitter(ratios, fin, modulus)
     return {"ratio": worst, "duty_pct": 100 * duty, "idd_ma": 1e3 * current, "jitter_ps": jitter}
 
 
@@ -181,6 +233,57 @@ def latch_clock(time, summed, settle):
     return {"latch_clock_end_vppd": 2 * np.abs(np.interp(points, time, summed)).min()}
 
 
+def request_margin(time, requests, reference, phases, fin, settle):
+    """Least time in ps by which a request line takes its active level, crossing the level
+    shifter's reference, before the rising zero crossing of the phase that takes it.
+
+    requests and phases are the four lines and the four phases in branch order. Line 0 is active
+    low and the others active high. Only the edges that set a line are judged, because a line that
+    clears is taken harmlessly one phase period later while the next branch holds its one."""
+    input_period = 1 / fin
+    least = math.inf
+    for branch, (line, phase) in enumerate(zip(requests, phases)):
+        sets = crossings(time, line - reference, 0.0, rising=branch != 0)
+        # a set in the record's last phase period has its edge beyond the record's end
+        sets = sets[(sets >= settle) & (sets <= time[-1] - 4 * input_period)]
+        if not len(sets):
+            raise MeasurementError(f"request line {branch} is never set after the settling time")
+        edges = crossings(time, phase, 0.0, rising=True)
+        for moment in sets:
+            before = edges[edges <= moment]
+            after = edges[edges > moment]
+            # a set comes at least one input period after the previous edge of its phase, so a
+            # crossing closer behind an edge than that has missed the edge
+            if len(before) and moment - before[-1] < input_period:
+                margin = before[-1] - moment
+            elif len(after):
+                margin = after[0] - moment
+            else:
+                raise MeasurementError(f"phase {branch} has no rising edge after the request at "
+                                       f"{1e9 * moment:.3f} ns")
+            least = min(least, margin)
+    return {"request_margin_ps": 1e12 * least}
+
+
+def first_pulse(time, out, pd, vdd):
+    """Width of the first high pulse of out after pd falls over that of the second, in percent."""
+    level = vdd / 2
+    pd_falls = crossings(time, pd, level, rising=False)
+    if not len(pd_falls):
+        raise MeasurementError("pd never falls through vdd/2")
+    rises = crossings(time, out, level, rising=True)
+    falls = crossings(time, out, level, rising=False)
+    rises = rises[rises > pd_falls[-1]]
+    widths = []
+    for rise in rises[:2]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if len(widths) < 2:
+        raise MeasurementError(f"out gives {len(widths)} whole high pulses after pd falls, not two")
+    return {"first_pulse_pct": 100 * widths[0] / widths[1]}
+
+
 def wake_figures(time, out, pd, supply, fin, vdd):
     level = vdd / 2
     pd_falls = crossings(time, pd, level, rising=False)
@@ -209,6 +312,35 @@ def wake_figures(time, out, pd, supply, fin, vdd):
             wake = rises[first] - enable
 
     return {"t_wake_ns": 1e9 * wake, "ipd_ua": 1e6 * current, "runts": runt_count(time, out, fin, vdd, enable)}
+
+
+def park_figures(time, out, pd, fin, vdd):
+    """Rising edges of out after pd rises, how long out stays high after it, and where in the
+    output period pd rose. out must have run before pd rose, or the record proves nothing."""
+    level = vdd / 2
+    pd_rises = crossings(time, pd, level, rising=True)
+    if not len(pd_rises):
+        raise MeasurementError("pd never rises through vdd/2")
+    park = pd_rises[-1]
+    period = RATIO / fin
+    if time[-1] - park < PARK_TAIL * period:
+        raise MeasurementError(f"record ends {1e9 * (time[-1] - park):.3f} ns after pd rises, "
+                               f"less than {PARK_TAIL} output periods")
+
+    rises = crossings(time, out, level, rising=True)
+    before = rises[(rises < park) & (rises >= park - (PARK_RUNNING + 1) * period)]
+    steady = np.abs(np.diff(before) / period - 1) <= WAKE_TOLERANCE
+    if len(before) < PARK_RUNNING or not steady.all():
+        raise MeasurementError(f"out does not run in the {PARK_RUNNING + 1} output periods before pd rises")
+
+    falls = crossings(time, out, level, rising=False)
+    falls = falls[falls > park]
+    if np.interp(park, time, out) < level:
+        high = 0.0
+    else:
+        high = (falls[0] if len(falls) else time[-1]) - park
+    return {"rises_after_pd": len(rises[rises > park]), "out_high_after_ns": 1e9 * high,
+            "pd_phase_pct": 100 * (park - before[-1]) / period}
 
 
 def pulses(time, values, low, high, start):
@@ -249,6 +381,11 @@ def runt_count(time, out, fin, vdd, start):
 
 # command line
 
+REQUEST_COLUMNS = [f"v(xdut.request{branch})" for branch in range(4)]
+REFERENCE_COLUMN = "v(xdut.xphsel.reference)"
+PHASE_COLUMNS = ["v(xdut.op)", "v(xdut.on)", "v(xdut.mp)", "v(xdut.mn)"]
+
+
 def measure(bench, settle_ns=None):
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -257,11 +394,19 @@ def measure(bench, settle_ns=None):
     vdd = read_positive("SIGNOFF_VDD")
     path = Path(directory) / f"{bench}.txt"
 
+    if bench == "park":
+        if settle_ns is not None:
+            raise MeasurementError("--settle-ns does not apply to park")
+        record = read_record(path, ["time", "v(out)", "v(pd)"])
+        return park_figures(record["time"], record["v(out)"], record["v(pd)"], fin, vdd)
+
     if bench == "wake":
         if settle_ns is not None:
             raise MeasurementError("--settle-ns does not apply to wake")
         record = read_record(path, ["time", "v(out)", "v(pd)", "i(vdd)"])
-        return wake_figures(record["time"], record["v(out)"], record["v(pd)"], record["i(vdd)"], fin, vdd)
+        figures = wake_figures(record["time"], record["v(out)"], record["v(pd)"], record["i(vdd)"], fin, vdd)
+        figures.update(first_pulse(record["time"], record["v(out)"], record["v(pd)"], vdd))
+        return figures
 
     settle = SETTLE_NS[bench] if settle_ns is None else settle_ns
     if not math.isfinite(settle) or settle < 0:
@@ -271,20 +416,31 @@ def measure(bench, settle_ns=None):
         return core_figures(record["time"], record["phase"], fin, settle * 1e-9)
 
     names = ["time", "v(out)", "i(vdd)"]
+    modulus = RATIO
     if bench == "div":
+        modulus = read_modulus(directory)
         names += ["v(inp)", "v(inn)", "v(xdut.xmsdiv.sum12)", "v(xdut.xmsdiv.sum34)"]
+        if modulus != RATIO:
+            names += REQUEST_COLUMNS + [REFERENCE_COLUMN] + PHASE_COLUMNS
     record = read_record(path, names)
-    figures = divider_figures(record["time"], record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9)
+    time = record["time"]
+    figures = divider_figures(time, record["v(out)"], record["i(vdd)"], fin, vdd, settle * 1e-9, modulus)
     if bench == "div":
-        figures.update(input_swing(record["time"], record["v(inp)"], record["v(inn)"], settle * 1e-9))
+        figures.update(input_swing(time, record["v(inp)"], record["v(inn)"], settle * 1e-9))
         summed = record["v(xdut.xmsdiv.sum12)"] - record["v(xdut.xmsdiv.sum34)"]
-        figures.update(latch_clock(record["time"], summed, settle * 1e-9))
+        figures.update(latch_clock(time, summed, settle * 1e-9))
+        if modulus != RATIO:
+            slave = record["v(xdut.op)"] - record["v(xdut.on)"]
+            master = record["v(xdut.mp)"] - record["v(xdut.mn)"]
+            requests = [record[name] for name in REQUEST_COLUMNS]
+            figures.update(request_margin(time, requests, record[REFERENCE_COLUMN],
+                                          [slave, master, -slave, -master], fin, settle * 1e-9))
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a prescaler bench")
-    parser.add_argument("bench", choices=["div", "wake", "power_up", "core"])
+    parser.add_argument("bench", choices=["div", "wake", "power_up", "core", "park"])
     parser.add_argument("--settle-ns", type=float)
     arguments = parser.parse_args(argv)
     try:

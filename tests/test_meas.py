@@ -51,9 +51,9 @@ def divider_record(periods, start=41e-9, tail=None, duty=0.47, supply_ma=5.0):
     return time, out, supply
 
 
-def divider(periods, settle=40e-9, **options):
+def divider(periods, settle=40e-9, modulus=4, **options):
     time, out, supply = divider_record(periods, **options)
-    return meas.divider_figures(time, out, supply, FIN, VDD, settle)
+    return meas.divider_figures(time, out, supply, FIN, VDD, settle, modulus)
 
 
 def input_pins(time, vppd=0.2, common=1.3, burst=None):
@@ -100,17 +100,28 @@ def wake(rises, **options):
     return meas.wake_figures(*wake_record(rises, **options), FIN, VDD)
 
 
-def write_record(directory, bench, columns):
+def write_record(directory, bench, columns, mc=0):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     lines = [" " + "".join(f"{name:<15} " for name in names)]
     lines += [" " + "".join(f"{value: .7e}  " for value in row) for row in data]
     (directory / f"{bench}.txt").write_text("\n".join(lines) + "\n")
+    if bench == "div":
+        write_deck(directory, mc)
 
 
-def run(bench, directory, *options, fin="2e9", vdd="1.8"):
+def write_deck(directory, mc, text=None):
+    # as signoff writes it, with the row's parameters before and after the deck's own defaults
+    if text is None:
+        text = (f"* run at tt, 1.8 V, 27 C\n.param vdd=1.8\n.param fin=2e9\n.param mc={mc}\n.include cells.spice\n"
+                f".param fin=2e9 vid=0.2 settle=40n periods=50 mc=0\nxdut vdd 0 inp inn ibias pd out prescaler\n"
+                f".param vdd=1.8\n.param fin=2e9\n.param mc={mc}\n.end\n")
+    (directory / "run.sp").write_text(text)
+
+
+def run(bench, directory, *options, fin="2e9", vdd="1.8", mc=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    for name, value in (("SIGNOFF_FIN", fin), ("SIGNOFF_VDD", vdd)):
+    for name, value in (("SIGNOFF_FIN", fin), ("SIGNOFF_VDD", vdd), ("SIGNOFF_MC", mc)):
         environment.pop(name, None)
         if value is not None:
             environment[name] = value
@@ -324,6 +335,215 @@ def test_power_up_settling(tmp_path):
     assert printed(run("div", tmp_path))["ratio"] == pytest.approx(7.0, abs=1e-5)
 
 
+# commanded modulus
+
+def test_division_by_five_known_answer():
+    figures = divider([5 / FIN] * 60, modulus=5)
+    assert figures["ratio"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["jitter_ps"] == pytest.approx(0.0, abs=0.01)
+    # a clean divide-by-four is 1 away from a commanded five
+    assert divider([PERIOD] * 60, modulus=5)["ratio"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_one_four_among_fives_fails():
+    periods = [5 / FIN] * 60
+    periods[17] = 4 / FIN
+    ratio = divider(periods, modulus=5)["ratio"]
+    assert ratio == pytest.approx(4.0, abs=1e-6)
+    assert not 4.99 <= ratio <= 5.01
+
+
+def test_one_five_among_fours_fails():
+    periods = [PERIOD] * 60
+    periods[17] = 5 / FIN
+    ratio = divider(periods)["ratio"]
+    assert ratio == pytest.approx(5.0, abs=1e-6)
+    assert not 3.99 <= ratio <= 4.01
+
+
+def test_jitter_about_the_commanded_modulus():
+    periods = [5 / FIN + (3e-12 if index % 2 else -3e-12) for index in range(60)]
+    assert divider(periods, modulus=5)["jitter_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def div5_columns(periods, margins=None, **options):
+    columns = div_columns(periods, **options)
+    columns.update(selector_columns(columns["time"], margins or {}))
+    return columns
+
+
+@pytest.mark.parametrize("mc, periods, ratio", [
+    ("0", [PERIOD] * 60, 4.0), ("1", [5 / FIN] * 60, 5.0), ("1", [PERIOD] * 60, 4.0), ("0", [5 / FIN] * 60, 5.0),
+])
+def test_modulus_from_the_run(tmp_path, mc, periods, ratio):
+    write_record(tmp_path, "div", div5_columns(periods), mc=mc)
+    figures = printed(run("div", tmp_path))
+    assert figures["ratio"] == pytest.approx(ratio, abs=1e-5)
+    assert ("request_margin_ps" in figures) == (mc == "1")
+    # the environment, where signoff sets it, agrees with the deck
+    assert printed(run("div", tmp_path, mc=mc))["ratio"] == pytest.approx(ratio, abs=1e-5)
+
+
+def test_one_four_among_fives_fails_on_the_command_line(tmp_path):
+    periods = [5 / FIN] * 60
+    periods[30] = 4 / FIN
+    write_record(tmp_path, "div", div5_columns(periods), mc=1)
+    ratio = printed(run("div", tmp_path, mc="1"))["ratio"]
+    assert not 4.99 <= ratio <= 5.01
+
+
+def test_one_five_among_fours_fails_on_the_command_line(tmp_path):
+    periods = [PERIOD] * 60
+    periods[30] = 5 / FIN
+    write_record(tmp_path, "div", div_columns(periods), mc=0)
+    ratio = printed(run("div", tmp_path))["ratio"]
+    assert not 3.99 <= ratio <= 4.01
+
+
+def test_deck_takes_the_last_mc(tmp_path):
+    write_deck(tmp_path, None, ".param mc=1\n.param fin=2e9 MC = 0 vid=0.2\n.param vid=0.2\n+ mc=1\nr1 a 0 1k\n")
+    assert meas.read_modulus(tmp_path) == 5
+    write_deck(tmp_path, None, ".param fin=2e9 mc=1 vid=0.2\n.param mc=0.0\n")
+    assert meas.read_modulus(tmp_path) == 4
+
+
+@pytest.mark.parametrize("deck, variable", [
+    (None, None), ("", None), (".param fin=2e9 vid=0.2\n", None), (".param mc=one\n", None), (".param mc=0.5\n", None),
+    (".param mc={level}\n", None), (".param mc=1\n", "0"), (".param mc=0\n", "high"), (".param mc=0\n", ""),
+], ids=["no deck", "empty deck", "no mc", "word", "half", "expression", "disagrees", "garbled variable",
+        "empty variable"])
+def test_modulus_that_cannot_be_learned_fails(tmp_path, deck, variable):
+    write_record(tmp_path, "div", div5_columns([PERIOD] * 60))
+    path = tmp_path / "run.sp"
+    if deck is None:
+        path.unlink()
+    else:
+        path.write_text(deck)
+    assert_failed(run("div", tmp_path, mc=variable))
+
+
+# request margin
+
+TIN = 1 / FIN
+REQUEST_RAMP = 100e-12
+
+
+def phase_edges(branch, start=0.3e-9, end=140e-9):
+    # phi_j rises at j input periods after phi_0, and every phase repeats at four input periods
+    return start + branch * TIN + 4 * TIN * np.arange(int((end - start) / (4 * TIN)) + 1)
+
+
+def selector_columns(time, margins, reference=0.9, start=0.3e-9, clear=2 * TIN):
+    """Phases from the divider and request lines that set the given margins (ps, a list a branch,
+    one per set, used in turn) before every fourth phase edge after 40 ns, and clear a given time
+    after the edge that took them."""
+    columns = {}
+    for name, sign, shift in (("op", 1, 0), ("on", -1, 0), ("mp", 1, 1), ("mn", -1, 1)):
+        wave = 0.2 * np.sin(2 * np.pi * (time - start - shift * TIN) / (4 * TIN))
+        columns[f"v(xdut.{name})"] = 1.2 + sign * wave / 2
+    for branch in range(4):
+        edges = phase_edges(branch, start)
+        edges = edges[(edges > 41e-9) & (edges < time[-1] - 2e-9)][::4]
+        chosen = margins.get(branch, [250.0])
+        sets = [edge - 1e-12 * chosen[index % len(chosen)] for index, edge in enumerate(edges)]
+        clears = [edge + clear for edge in edges]
+        line = request_wave(time, sets, clears)
+        columns[f"v(xdut.request{branch})"] = VDD - line if branch == 0 else line
+    columns["v(xdut.xphsel.reference)"] = np.full_like(time, reference)
+    return columns
+
+
+def request_wave(time, sets, clears):
+    # ramps that cross vdd/2 exactly at each set and clear
+    points, levels = [time[0]], [0.0]
+    for begin, end in zip(sets, clears):
+        points += [begin - REQUEST_RAMP / 2, begin + REQUEST_RAMP / 2, end - REQUEST_RAMP / 2, end + REQUEST_RAMP / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    points.append(time[-1])
+    levels.append(0.0)
+    return np.interp(time, points, levels)
+
+
+def margin_of(margins, reference=0.9, settle=40e-9, clear=2 * TIN):
+    time = np.arange(0, 140e-9, 2e-12)
+    columns = selector_columns(time, margins, reference, clear=clear)
+    slave = columns["v(xdut.op)"] - columns["v(xdut.on)"]
+    master = columns["v(xdut.mp)"] - columns["v(xdut.mn)"]
+    requests = [columns[f"v(xdut.request{branch})"] for branch in range(4)]
+    return meas.request_margin(time, requests, columns["v(xdut.xphsel.reference)"],
+                               [slave, master, -slave, -master], FIN, settle)["request_margin_ps"]
+
+
+def test_request_margin_known_answer():
+    assert margin_of({0: [400.0], 1: [300.0], 2: [350.0], 3: [280.0]}) == pytest.approx(280.0, abs=1.0)
+
+
+def test_request_margin_of_line_zero_is_active_low():
+    # line 0 falls to set, so its rising clears, two input periods after the edge, are not judged
+    assert margin_of({0: [120.0], 1: [300.0], 2: [300.0], 3: [300.0]}) == pytest.approx(120.0, abs=1.0)
+
+
+@pytest.mark.parametrize("clear", [0.5 * TIN, 3.8 * TIN])
+def test_clearing_a_line_is_not_judged(clear):
+    # judged, these clears would read -250 ps and +100 ps
+    assert margin_of({1: [300.0]}, clear=clear) == pytest.approx(250.0, abs=1.0)
+
+
+def test_request_after_the_edge_is_negative():
+    assert margin_of({2: [250.0, -40.0]}) == pytest.approx(-40.0, abs=1.0)
+
+
+@pytest.mark.parametrize("margins, least", [
+    ({1: [200.0], 3: [300.0]}, 200.0), ({1: [300.0], 3: [200.0]}, 200.0),
+    ({2: [180.0, 260.0]}, 180.0), ({2: [260.0, 180.0]}, 180.0),
+])
+def test_request_margin_takes_the_least_in_either_order(margins, least):
+    assert margin_of(margins) == pytest.approx(least, abs=1.0)
+
+
+def test_request_margin_follows_the_reference():
+    # a 100 ps ramp over vdd crosses a reference a quarter of vdd lower 25 ps earlier
+    assert margin_of({1: [200.0]}, reference=0.45) == pytest.approx(225.0, abs=1.0)
+
+
+def test_request_margin_errors():
+    time = np.arange(0, 140e-9, 2e-12)
+    columns = selector_columns(time, {})
+    slave = columns["v(xdut.op)"] - columns["v(xdut.on)"]
+    master = columns["v(xdut.mp)"] - columns["v(xdut.mn)"]
+    requests = [columns[f"v(xdut.request{branch})"] for branch in range(4)]
+    reference = columns["v(xdut.xphsel.reference)"]
+    phases = [slave, master, -slave, -master]
+    # a line that never sets
+    stuck = list(requests)
+    stuck[3] = np.zeros_like(time)
+    with pytest.raises(meas.MeasurementError, match="line 3"):
+        meas.request_margin(time, stuck, reference, phases, FIN, 40e-9)
+    # a phase that stops before the last request
+    stopped = list(phases)
+    stopped[1] = np.where(time < 100e-9, master, -0.1)
+    with pytest.raises(meas.MeasurementError, match="phase 1"):
+        meas.request_margin(time, requests, reference, stopped, FIN, 40e-9)
+
+
+@pytest.mark.parametrize("missing", ["v(xdut.request2)", "v(xdut.xphsel.reference)", "v(xdut.mn)"])
+def test_request_margin_needs_every_column(tmp_path, missing):
+    columns = div5_columns([5 / FIN] * 60)
+    del columns[missing]
+    write_record(tmp_path, "div", columns, mc=1)
+    assert_failed(run("div", tmp_path))
+    # with mc low the selector's nodes are not saved and not needed
+    write_record(tmp_path, "div", columns, mc=0)
+    assert "request_margin_ps" not in printed(run("div", tmp_path))
+
+
+def test_request_margin_command_line(tmp_path):
+    write_record(tmp_path, "div", div5_columns([5 / FIN] * 60, margins={3: [150.0]}), mc=1)
+    figures = printed(run("div", tmp_path, mc="1"))
+    assert figures["request_margin_ps"] == pytest.approx(150.0, abs=1.0)
+    assert figures["ratio"] == pytest.approx(5.0, abs=1e-5)
+
+
 # core
 
 def core_phase(periods, start=40.3e-9, swing=1.2, tail=0.0):
@@ -394,7 +614,8 @@ def test_wake_command_line(tmp_path):
     time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
     write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
     figures = printed(run("wake", tmp_path))
-    assert figures == pytest.approx({"t_wake_ns": 12.3, "ipd_ua": 0.5, "runts": 0}, abs=1e-4)
+    assert figures == pytest.approx({"t_wake_ns": 12.3, "ipd_ua": 0.5, "runts": 0, "first_pulse_pct": 100.0},
+                                    abs=1e-4)
 
 
 def test_ipd_window():
@@ -479,6 +700,124 @@ def test_wake_errors():
     late = time >= 45e-9
     with pytest.raises(meas.MeasurementError):
         meas.wake_figures(time[late], out[late], pd[late], supply[late], FIN, VDD)
+
+
+# first pulse
+
+def pulse_record(rises, falls, enable=60e-9, end=90e-9):
+    time = np.arange(0, end, STEP)
+    return time, square_wave(time, rises, falls), square_wave(time, [], [enable])
+
+
+def test_short_first_pulse():
+    time, out, pd = pulse_record([70e-9, 72e-9, 74e-9], [70.6e-9, 72.94e-9, 74.94e-9])
+    assert meas.first_pulse(time, out, pd, VDD)["first_pulse_pct"] == pytest.approx(100 * 0.6 / 0.94, abs=0.05)
+
+
+def test_equal_first_pulses():
+    time, out, pd = pulse_record([70e-9, 72e-9], [70.94e-9, 72.94e-9])
+    assert meas.first_pulse(time, out, pd, VDD)["first_pulse_pct"] == pytest.approx(100.0, abs=0.05)
+
+
+def test_long_first_pulse():
+    time, out, pd = pulse_record([70e-9, 72e-9], [71.2e-9, 72.8e-9])
+    assert meas.first_pulse(time, out, pd, VDD)["first_pulse_pct"] == pytest.approx(150.0, abs=0.05)
+
+
+def test_first_pulse_counts_from_pd_falling():
+    # a pulse before pd falls is no part of the wake-up
+    time, out, pd = pulse_record([50e-9, 70e-9, 72e-9], [50.3e-9, 70.94e-9, 72.94e-9])
+    assert meas.first_pulse(time, out, pd, VDD)["first_pulse_pct"] == pytest.approx(100.0, abs=0.05)
+
+
+@pytest.mark.parametrize("rises, falls", [([], []), ([70e-9], [70.94e-9]), ([70e-9, 72e-9], [70.94e-9])],
+                         ids=["none", "one", "second unfinished"])
+def test_first_pulse_needs_two_pulses(rises, falls):
+    time, out, pd = pulse_record(rises, falls)
+    with pytest.raises(meas.MeasurementError):
+        meas.first_pulse(time, out, pd, VDD)
+
+
+def test_first_pulse_command_line(tmp_path):
+    time, out, pd, supply = wake_record(lock_edges(72.3e-9, 40))
+    out = np.maximum(out, square_wave(time, [70e-9], [70.5e-9]))
+    write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
+    assert printed(run("wake", tmp_path))["first_pulse_pct"] == pytest.approx(100 * 0.5 / (0.47 * 2), abs=0.05)
+    # pd falls, but out never gives two pulses
+    time, out, pd, supply = wake_record([], end=200e-9)
+    write_record(tmp_path, "wake", {"time": time, "v(out)": out, "i(vdd)": supply, "v(pd)": pd})
+    assert_failed(run("wake", tmp_path))
+
+
+# park
+
+def park_record(park=60.9e-9, stop=None, extra=(), end=None, start=41e-9):
+    # out runs at four input periods from start, pd rises at park, and out stops at stop
+    rises = list(start + PERIOD * np.arange(int((park - start) / PERIOD) + 2))
+    stop = park if stop is None else stop
+    rises = [rise for rise in rises if rise < stop] + list(extra)
+    falls = [rise + 0.47 * PERIOD for rise in rises]
+    falls = [min(fall, max(stop, rise + 0.05e-9)) for rise, fall in zip(rises, falls)]
+    end = park + 10e-9 if end is None else end
+    time = np.arange(0, end, STEP)
+    pd = square_wave(time, [park], [3e-9], high=VDD)
+    pd[time < 3e-9] = VDD
+    return time, square_wave(time, rises, falls), pd
+
+
+def test_park_while_out_is_low():
+    # out rose at 59 ns and fell at 59.94 ns, pd rises at 60.9 ns, 0.95 of the way through the period
+    time, out, pd = park_record(park=60.9e-9)
+    figures = meas.park_figures(time, out, pd, FIN, VDD)
+    assert figures["rises_after_pd"] == 0
+    assert figures["out_high_after_ns"] == 0.0
+    assert figures["pd_phase_pct"] == pytest.approx(95.0, abs=0.1)
+
+
+def test_park_while_out_is_high():
+    # pd rises 0.3 ns into a high pulse, and out falls 0.2 ns later
+    time, out, pd = park_record(park=61.3e-9, stop=61.5e-9)
+    figures = meas.park_figures(time, out, pd, FIN, VDD)
+    assert figures["rises_after_pd"] == 0
+    assert figures["out_high_after_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["pd_phase_pct"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_last_pulse_after_pd_is_counted():
+    time, out, pd = park_record(park=60.9e-9, extra=[61.5e-9])
+    figures = meas.park_figures(time, out, pd, FIN, VDD)
+    assert figures["rises_after_pd"] == 1
+    time, out, pd = park_record(park=60.9e-9, extra=[61.5e-9, 63e-9])
+    assert meas.park_figures(time, out, pd, FIN, VDD)["rises_after_pd"] == 2
+
+
+def test_park_that_stays_high():
+    time, out, pd = park_record(park=61.3e-9)
+    out[time > 61.1e-9] = VDD
+    figures = meas.park_figures(time, out, pd, FIN, VDD)
+    assert figures["out_high_after_ns"] == pytest.approx((time[-1] - 61.3e-9) * 1e9, abs=1e-3)
+
+
+def test_park_errors():
+    # out dead before pd rises, a record that ends too soon, and pd that never rises
+    time, out, pd = park_record()
+    with pytest.raises(meas.MeasurementError, match="does not run"):
+        meas.park_figures(time, np.zeros_like(out), pd, FIN, VDD)
+    time, out, pd = park_record(end=64e-9)
+    with pytest.raises(meas.MeasurementError, match="ends"):
+        meas.park_figures(time, out, pd, FIN, VDD)
+    with pytest.raises(meas.MeasurementError, match="never rises"):
+        meas.park_figures(time, out, np.zeros_like(pd), FIN, VDD)
+
+
+def test_park_command_line(tmp_path):
+    time, out, pd = park_record(park=61.3e-9, stop=61.5e-9)
+    write_record(tmp_path, "park", {"time": time, "v(out)": out, "v(pd)": pd})
+    figures = printed(run("park", tmp_path))
+    assert list(figures) == ["rises_after_pd", "out_high_after_ns", "pd_phase_pct"]
+    assert figures["out_high_after_ns"] == pytest.approx(0.2, abs=1e-3)
+    write_record(tmp_path, "park", {"time": time, "v(out)": out})
+    assert_failed(run("park", tmp_path))
 
 
 # runts
@@ -631,3 +970,17 @@ def test_bad_environment(good_div, fin, vdd):
 
 def test_record_ends_before_settling(good_div):
     assert_failed(run("div", good_div, "--settle-ns", "1000"))
+
+
+def test_request_in_the_last_phase_period_is_not_judged():
+    # a set 1 ns before the record ends has its phase edge beyond it, and a late one there is ignored
+    time = np.arange(0, 140e-9, 2e-12)
+    columns = selector_columns(time, {})
+    slave = columns["v(xdut.op)"] - columns["v(xdut.on)"]
+    master = columns["v(xdut.mp)"] - columns["v(xdut.mn)"]
+    requests = [columns[f"v(xdut.request{branch})"] for branch in range(4)]
+    late = requests[1] + request_wave(time, [139e-9], [139.5e-9])
+    requests[1] = np.minimum(late, VDD)
+    margin = meas.request_margin(time, requests, columns["v(xdut.xphsel.reference)"],
+                                 [slave, master, -slave, -master], FIN, 40e-9)["request_margin_ps"]
+    assert margin == pytest.approx(250.0, abs=1.0)

@@ -149,7 +149,8 @@ def test_divides_fails_on_a_period_off_by_two_percent():
 
 
 def test_divides_fails_on_too_few_periods():
-    time = np.linspace(0, 20e-9, 40001)
+    # five output periods after settling, where eight are judged
+    time = np.linspace(0, bench.SEARCH_SETTLE + 5 * 4 / FIN, 40001)
     assert not bench.divides(time, square(time, 4 / FIN), FIN, VDD, bench.SEARCH_SETTLE)[0]
 
 
