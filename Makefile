@@ -24,14 +24,17 @@ design: $(PYTHON)
 	$(PYTHON) design/twdiv_design.py
 
 # the modulus logic mapped on the kit's cells by Yosys and typed out as SPICE under build/logic
+# A file target, so the unit tests and the sign-off runs that start together never rebuild it twice.
 .PHONY: logic
 LOGIC_PINS := clk mc ready request0 request1 request2 request3
-logic:
+LOGIC_NETLIST := build/logic/presc_dmlogic.spice
+logic: $(LOGIC_NETLIST)
+$(LOGIC_NETLIST): rtl/presc_dmlogic.sv rtl/synth.tcl rtl/spice_netlist.py
 	@mkdir -p build/logic
-	@rm -f build/logic/presc_dmlogic.json build/logic/presc_dmlogic.spice
+	@rm -f build/logic/presc_dmlogic.json $(LOGIC_NETLIST)
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/synth.tcl > /dev/null
 	python3 rtl/spice_netlist.py build/logic/presc_dmlogic.json --top presc_dmlogic --pins $(LOGIC_PINS) \
-		--out build/logic/presc_dmlogic.spice
+		--out $(LOGIC_NETLIST)
 
 # magic exits 0 after a script error, so the gds is removed first and its absence is the failure
 layout:
@@ -161,7 +164,7 @@ signoff: $(PYTHON) layout logic
 	exit $$status
 
 # the unit tests run beside the sign-off runs, which take far longer
-test: $(PYTHON)
+test: $(PYTHON) logic
 	$(MAKE) --no-print-directory -j 2 unit signoff
 
 clean:

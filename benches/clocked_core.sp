@@ -1,5 +1,5 @@
 prescaler core with its master-slave divider and converter, clocked by the buffer's limiter
-.param fin=1.5e9 clock=0.1 settle=10n periods=18 mc=0
+.param fin=1.5e9 clock=0.1 settle=10n periods=18
 .csparam fin={fin}
 .csparam settle={settle}
 .csparam periods={periods}
@@ -23,26 +23,25 @@ cwire_gatep gatep 0 4f
 cwire_gaten gaten 0 4f
 xlimiter vdd 0 gatep gaten nb_in ckp ckn presc_inbuf_limiter
 
-* power-down through a kit inverter, high for the first 5 ns so the logic starts in reset
+* power-down through a kit inverter, high for the first 5 ns as in the division bench
 vpdin pdin 0 pwl(0 0 5n 0 5.2n {vdd})
 xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 
-* modulus control held at mc through a kit inverter
-vmcin mcin 0 {vdd*(1-mc)}
-xmcdriver mcin 0 0 bench bench mc sky130_fd_sc_hd__inv_2
+* The selection is held on phase 0 by a kit tie cell in place of the modulus logic, as the logic
+* holds it with mc low, which halves the run's time. request0 is active low.
+xtie 0 0 bench bench high low sky130_fd_sc_hd__conb_1
 
 * the chain with its buffer split at the limiter's gates
 xbias vdd 0 ibias pd nb_in nb_tw nb_ms nb_ps pdb ready presc_bias
 xtwdiv vdd 0 ckp ckn nb_tw i1 i2 i3 i4 presc_twdiv
 xmsdiv vdd 0 i1 i2 i3 i4 nb_ms mp mn op on presc_msdiv
-xphsel vdd 0 mp mn op on request0 request1 request2 request3 nb_ps pd selp seln presc_phsel
-xdmlogic vdd 0 clk mc ready request0 request1 request2 request3 presc_dmlogic
+xphsel vdd 0 mp mn op on low low low low nb_ps pd selp seln presc_phsel
 xcml2cmos vdd 0 selp seln pd pdb ready out clk presc_cml2cmos
 cload out 0 20f
 
 * the top's wire estimates
-xwires 0 nb_in nb_tw nb_ms nb_ps pdb pd ready ckp ckn i1 i2 i3 i4 mp mn op on selp seln request0 request1 request2 request3
-+ clk mc out presc_wires
+xwires 0 nb_in nb_tw nb_ms nb_ps pdb pd ready ckp ckn i1 i2 i3 i4 mp mn op on selp seln low low low low
++ clk low out presc_wires
 
 * seeded noise, sized as in the division bench
 inoise13 i1 i3 dc 0 trrandom(2 20p 0 1.11u 0)

@@ -64,11 +64,13 @@ cwire_pass pass vss 5f
 xseltail seltail nb_ps vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * The steering devices are wide, so they steer fully on 0.25 V and their gates can stay low enough
 * for the tail, which keeps about 0.3 V at ss_cold. With 8 um, branch 0 kept only 73 % of the tail
-* against the three idle selects (phsel_div, tt, 2.0 GHz).
-xpass0 branch0 pass seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xselect1 branch1 select1 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xselect2 branch2 select2 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xselect3 branch3 select3 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* against the three idle selects (phsel_div, tt, 2.0 GHz). 32 um in place of 16 um lifts branch 0's
+* swing from 0.421 to 0.426 V at tt and from 0.358 to 0.371 V at ff_hot, where the other branches
+* give 0.39 to 0.44 V (division bench with mc high, 2.0 GHz).
+xpass0 branch0 pass seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xselect1 branch1 select1 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xselect2 branch2 select2 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+xselect3 branch3 select3 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 * the device on the rising side of each phase pulls seln down
 * 8 um lowers the branch's source for the steering devices beneath
 xphase0p seln op branch0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16

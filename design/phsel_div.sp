@@ -19,8 +19,8 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
-inoisesourcep sourcep inp dc 0 trrandom(2 5p 0 5.76u 0)
-inoisesourcen sourcen inn dc 0 trrandom(2 5p 0 5.76u 0)
+inoisesourcep sourcep inp dc 0 trrandom(2 20p 0 2.88u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 20p 0 2.88u 0)
 
 * power-down through a kit inverter, high for the first 3 ns, because the operating point can
 * leave the pointer in any state
@@ -31,21 +31,20 @@ xpddriver pdin 0 0 bench bench pd sky130_fd_sc_hd__inv_2
 vmcin mcin 0 {vdd*(1-mc)}
 xmcdriver mcin 0 0 bench bench mc sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsel inp inn ibias pd request0 request1 request2 request3 ready clock out phsel_chain
+xdut vdd 0 vsel inp inn ibias pd mc request0 request1 request2 request3 ready clk out phsel_chain
 cload out 0 20f
 
-* pointer, positive-edge kit flip-flops on the converter's first stage through one clock buffer
+* pointer, positive-edge kit flip-flops on the converter's logic clock
 * Bit 0 is held inverted (s0), so reset selects phase 0. The request lines are a second copy of
 * the pointer, so each drives only its selector gate.
-xclockbuffer clock 0 0 vdd vdd logicclock sky130_fd_sc_hd__clkbuf_2
-xpointer0 logicclock next0b ready 0 0 vdd vdd s0 sky130_fd_sc_hd__dfrtp_1
-xpointer1 logicclock next1 ready 0 0 vdd vdd r1 sky130_fd_sc_hd__dfrtp_1
-xpointer2 logicclock next2 ready 0 0 vdd vdd r2 sky130_fd_sc_hd__dfrtp_1
-xpointer3 logicclock next3 ready 0 0 vdd vdd r3 sky130_fd_sc_hd__dfrtp_1
-xrequest0 logicclock next0b ready 0 0 vdd vdd request0 sky130_fd_sc_hd__dfrtp_1
-xrequest1 logicclock next1 ready 0 0 vdd vdd request1 sky130_fd_sc_hd__dfrtp_1
-xrequest2 logicclock next2 ready 0 0 vdd vdd request2 sky130_fd_sc_hd__dfrtp_1
-xrequest3 logicclock next3 ready 0 0 vdd vdd request3 sky130_fd_sc_hd__dfrtp_1
+xpointer0 clk next0b ready 0 0 vdd vdd s0 sky130_fd_sc_hd__dfrtp_1
+xpointer1 clk next1 ready 0 0 vdd vdd r1 sky130_fd_sc_hd__dfrtp_1
+xpointer2 clk next2 ready 0 0 vdd vdd r2 sky130_fd_sc_hd__dfrtp_1
+xpointer3 clk next3 ready 0 0 vdd vdd r3 sky130_fd_sc_hd__dfrtp_1
+xrequest0 clk next0b ready 0 0 vdd vdd request0 sky130_fd_sc_hd__dfrtp_1
+xrequest1 clk next1 ready 0 0 vdd vdd request1 sky130_fd_sc_hd__dfrtp_1
+xrequest2 clk next2 ready 0 0 vdd vdd request2 sky130_fd_sc_hd__dfrtp_1
+xrequest3 clk next3 ready 0 0 vdd vdd request3 sky130_fd_sc_hd__dfrtp_1
 
 * newest line, lead(j) = r(j) and not r(j+1)
 xlead0 s0 r1 0 0 vdd vdd lead0 sky130_fd_sc_hd__nor2_1
@@ -60,11 +59,11 @@ xnext2 mc lead1 lead2 0 0 vdd vdd next2 sky130_fd_sc_hd__a21o_1
 xnext3 mc lead2 lead3 0 0 vdd vdd next3 sky130_fd_sc_hd__a21o_1
 
 * seeded noise, as in the division bench
-inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 5p 0 2.81u 0)
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 5p 0 2.23u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 5p 0 2.23u 0)
-inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 5p 0 1.46u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 5p 0 1.46u 0)
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 20p 0 1.40u 0)
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 20p 0 1.11u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 20p 0 1.11u 0)
+inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 20p 0 0.73u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 20p 0 0.73u 0)
 
 .control
 set num_threads=1

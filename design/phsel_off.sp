@@ -27,7 +27,7 @@ xdrive1 tiehigh 0 0 vdd vdd request1 sky130_fd_sc_hd__inv_1
 xdrive2 tiehigh 0 0 vdd vdd request2 sky130_fd_sc_hd__inv_1
 xdrive3 tiehigh 0 0 vdd vdd request3 sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsel inp inn ibias pd request0 request1 request2 request3 ready clock out phsel_chain
+xdut vdd 0 vsel inp inn ibias pd 0 request0 request1 request2 request3 ready clk out phsel_chain
 cload out 0 20f
 
 .control

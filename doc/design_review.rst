@@ -177,8 +177,9 @@ Third review
 ------------
 
 The third review read the plan's speed revision and the divide-by-four/five mode (Design review,
-third review) by hand, with the kit's Liberty tables for the cell delays. U1 to U4 concern the
-divide-by-five mode, which is not built yet, so no test covers them so far.
+third review) by hand, with the kit's Liberty tables for the cell delays. The swallow bench, the
+logic's own bench and the flow are not built yet, so the rows that name them do not cover these
+cases so far.
 
 .. list-table::
    :header-rows: 1
@@ -194,28 +195,34 @@ divide-by-five mode, which is not built yet, so no test covers them so far.
        conducting for one input period, so out gains an extra edge at every corner at 1.0 GHz.
      - blocks swallow, div5_tt
      - The request is two-hot during a move.
-     - not yet covered: the divide-by-five mode is not built
+     - div5_tt (mc high at tt) and the division-by-five record at 1.0 and 2.0 GHz at every corner
+       (make div5, doc/div5.md), which judge every period against five input periods; the logic's
+       unit tests, which step the RTL in Icarus and the typed-out gate netlist in ngspice through
+       all 16 pointer states with mc low and high
    * - U2
      - mc captured on the rising edge of out and the pointer moved on the falling edge leave a
        half-period path that the kit's cells miss at the slow corners.
      - blocks swallow at ss, flow_setup_slow
      - Every register of the logic, and the capture of mc, on the falling edge of out.
-     - not yet covered: the divide-by-five mode is not built
+     - The logic's registers are dfrtp_1 clocked by clk, whose rising edge is the edge at which out
+       falls, and mc enters the next state there. The division-by-five record (make div5) prints
+       the request margin at every corner. flow_setup_slow and flow_hold_slow are not built yet
    * - U3
      - A request budget of 0.75 ns at 2.5 GHz is shorter than one flip-flop's clock-to-output at
        ss_n40C_1v60.
      - blocks swallow at 2.0 GHz ss_cold, flow_setup_slow
      - Division by five up to 2.0 GHz only, the flow's slow corner at ss_n40C_1v60, and the phase 0
        bit stored inverted in a flip-flop that resets to 0.
-     - not yet covered: the divide-by-five mode is not built
+     - the request margin at ss_cold and 2.0 GHz in the division-by-five record (make div5); the
+       flow rows are not built yet
    * - U4
      - The pointer resets only while pd is high, so a supply ramp with pd low can leave a state that
        selects nothing, and the logic is never clocked again.
      - blocks startup
      - presc_bias gives ready, low while pd is high or the bias is not up, and the logic is held in
        reset while ready is low.
-     - ready is built in presc_bias and holds out low during the power_up bench's ramp; the logic's
-       reset comes with the divide-by-five mode
+     - the startup row (power_up bench, every corner) with the logic and the selector in the chain,
+       and the logic's unit tests of the reset
    * - U5
      - A lower Rc with more tail current shortens the light-load time constant and the critical
        switching time at ff_hot to about the clock's switching time at 1.0 GHz.
@@ -228,6 +235,71 @@ divide-by-five mode, which is not built yet, so no test covers them so far.
        by out in a state that stops it.
      - blocks swallow after wake
      - out stays clamped low until ready rises after the bias has settled, and a flip-flop clocked
-       by the converter's first stage releases it while out is low, so its first pulse is whole. The
-       logic's recovery from every state comes with the divide-by-five mode.
-     - runts printed by the wake bench at every corner (0 in the CI run), and the wake row
+       by the converter's first stage releases it while out is low, so its first pulse is whole.
+       The next state of any pointer pattern without exactly one newest line is phase 0, and the
+       selector conducts branch 0 for any flip-flop pattern that names no single branch.
+     - runts printed by the wake bench at every corner and the wake row; the logic's unit tests
+       of all 16 pointer states; the selector's pattern deck, which holds each of the 16 flip-flop
+       patterns and finds out live on the named phase (design/phsel.toml, phsel_static, at tt,
+       ss_cold and ff_hot)
+
+Fourth review
+-------------
+
+The fourth review read the landed divide-by-four chain, its benches and the measurement module
+against the divide-by-four/five plan (Design review, fourth review), with the kit's Liberty tables.
+Nothing was simulated for it, and V4 was then measured in the wake records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The division bench judged every run against a ratio of 4, so with mc high 47 periods of 5
+       and one of 4 passed div5_tt.
+     - false pass of div5_tt
+     - The ratio is the period furthest from the commanded modulus, which the measurement reads
+       from the deck that ran.
+     - unit tests of the measurement: one 4 among fives and one 5 among fours each fail, and a run
+       whose modulus cannot be read fails
+   * - V2
+     - A kit-cell pattern generator that starts at all zeros never raises mc, so the swallow row
+       would pass with no move.
+     - false pass of swallow
+     - The generator cannot lock up, and the checker fails a run with too few periods of either
+       modulus or without a run of four fives.
+     - not yet covered: the swallow bench is not built
+   * - V3
+     - The request budget left out the selector's delay, so the request path's slack at 2.0 GHz,
+       ss_cold, was about zero with falling-edge flip-flops.
+     - swallow at 2.0 GHz, ss_cold, at risk
+     - The logic's registers are positive-edge dfrtp_1 clocked by a sharp copy of the converter's
+       first stage, and each request line comes from a register that drives the selector alone.
+     - request_margin_ps of the division bench with mc high: XXV3 at ss_cold and 2.0 GHz (make
+       div5, doc/div5.md), target 150 ps; flow_setup_slow is not built yet
+   * - V4
+     - The release flip-flop takes ready on a rising edge of the first stage, and enable must reach
+       the output gate within the following half period, which is short at 2.5 GHz and ss_cold.
+     - margin
+     - The release flip-flop takes the sharp logic clock.
+     - first_pulse_pct of the wake bench at ss_cold, 2.0 and 2.5 GHz (make first-pulse,
+       doc/first_pulse.md): XXV4
+   * - V5
+     - The model bench's clocked core loaded the core's drains with 8 fF of wire where the top has
+       2 fF, so the model's window sat lower than the chain's.
+     - model_agree margin
+     - The top's wire estimates are one subcircuit (presc_wires) that the top and every bench
+       that rebuilds part of the chain instantiate.
+     - model_agree: XXV5
+   * - V6
+     - When pd rises, the output gate closes only after ready has fallen and the release flip-flop
+       has reset, so out can give one pulse as the macro parks.
+     - minor
+     - pd closes the output gate through its own inverter, beside enable.
+     - the park record at tt and ss_cold, pd rising at four points of the output period (make park,
+       doc/park.md): XXV6
