@@ -299,7 +299,26 @@ def div5_document(base, config):
     return "\n".join(lines) + "\n"
 
 
-DOCUMENTS = {"park": park_document, "first-pulse": first_pulse_document, "div5": div5_document}
+def chain_document(base, config):
+    runs = runs_of(base, "div", FOLDER, ["ratio", "duty_pct", "idd_ma", "jitter_ps", "input_vppd"])
+    rows = []
+    for run in runs:
+        figures = run["figures"]
+        margin = read_figures(run["folder"], ["request_margin_ps"])["request_margin_ps"] if run.get("mc") else None
+        rows.append([run["corner"], f"{run['fin'] / 1e9:g}", "high" if run.get("mc") else "low",
+                     f"{figures['ratio']:.4f}", f"{figures['duty_pct']:.2f}", f"{figures['idd_ma']:.3f}",
+                     f"{figures['jitter_ps']:.2f}", f"{figures['input_vppd'] * 1e3:.1f}",
+                     "" if margin is None else f"{margin:.0f}"])
+    lines = [
+        f"Division bench, `signoff sim {config} div`, runs in {base}, netlist {netlists(runs)}:",
+        "",
+        table(["Corner", "fin (GHz)", "mc", "Ratio", "Duty (%)", "idd (mA)", "Jitter (ps)", "Pins (mVppd)",
+               "Request margin (ps)"], rows),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+DOCUMENTS = {"park": park_document, "first-pulse": first_pulse_document, "div5": div5_document, "sim": chain_document}
 
 
 # command line

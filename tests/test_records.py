@@ -206,3 +206,22 @@ def test_division_by_five_table_needs_the_margin(tmp_path):
     division_run(tmp_path, "tt", "2000000000.0", "1.0", figures)
     with pytest.raises(records.RecordError, match="no request_margin_ps"):
         records.div5_document(tmp_path, "signoff/prescaler.toml")
+
+
+def test_chain_table_with_mc_low_and_high(tmp_path):
+    four = {"ratio": 3.9986, "duty_pct": 50.95, "idd_ma": 6.41, "jitter_ps": 0.45, "input_vppd": 0.1945}
+    division_run(tmp_path, "tt", "2000000000.0", "1.0", dict(FIVE, input_vppd=0.1945))
+    division_run(tmp_path, "tt", "1000000000.0", "0.0", four)
+    text = records.chain_document(tmp_path, "signoff/prescaler.toml")
+    rows = [line for line in text.splitlines() if line.startswith("| tt")]
+    assert rows == ["| tt | 1 | low | 3.9986 | 50.95 | 6.410 | 0.45 | 194.5 |  |",
+                    "| tt | 2 | high | 5.0021 | 59.80 | 6.310 | 0.41 | 194.5 | 612 |"]
+
+
+def test_chain_table_fails_on_a_run_without_figures(tmp_path):
+    division_run(tmp_path, "tt", "2000000000.0", "1.0", dict(FIVE, input_vppd=0.1945))
+    folder = tmp_path / "spec" / "div" / "tt_fin_1000000000.0_mc_0.0_vid_0.2"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("div: only 3 whole periods after settling\n")
+    with pytest.raises(records.RecordError, match="no ratio"):
+        records.chain_document(tmp_path, "signoff/prescaler.toml")

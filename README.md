@@ -116,7 +116,9 @@ after the division runs and the core bench settling for 40 ns, took 25 min 45 s.
 | Verilator 5.046 | the real-number model, in its unit tests and in the model bench |
 | Python 3.11 with numpy, scipy and pytest | measurement module, model bench, core analysis and unit tests, installed by the Makefile in `.venv` |
 | matplotlib | the datasheet's plots (`make plots` installs it in `.venv`), outside CI |
-| SKY130 kit under `$PDK_ROOT` | device models, device generators, DRC decks, and the sky130_fd_sc_hd cells that drive pd in the benches and release out in presc_cml2cmos |
+| SKY130 kit under `$PDK_ROOT` | device models, device generators, DRC decks, and the sky130_fd_sc_hd cells of the modulus logic, of the release flip-flop in presc_cml2cmos and of the benches' pd and mc drivers |
+| Yosys | maps the modulus logic on sky130_fd_sc_hd with the typical Liberty (`make logic`), so the chain simulates it as the kit's transistors |
+| Icarus Verilog 13 | steps the modulus logic's RTL through every pointer state in its unit tests |
 | Magic, netgen and KLayout | the core's layout, its DRC, LVS and extraction, through signoff, and its picture |
 
 ## Layout of the repository
@@ -124,11 +126,12 @@ after the division runs and the core bench settling for 40 ns, took 25 min 45 s.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top |
-| benches/ | division, wake, power_up and stability decks, the model bench's buffer and clocked-core decks, and the phase record's deck |
+| benches/ | division, wake, power_up and stability decks, the model bench's buffer and clocked-core decks, and the phase and park records' decks |
 | meas/ | measurement module, the model bench, the record and plot scripts |
 | model/ | the real-number model, its Verilator testbench and the Python wrapper that builds and runs it |
-| design/ | the core's analysis, its device fit decks, the noise sizing of the benches and the configurations of the sensitivity window, the crossed corners and the records |
+| design/ | the core's analysis, its device fit decks, the noise sizing of the benches, the phase selector's pattern and move decks, and the configurations of the sensitivity window, the crossed corners and the records |
+| rtl/ | the modulus logic, its Yosys script, the script that types its gate netlist out as SPICE, and its step deck |
 | layout/ | the core's Magic script and its picture script |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | unit tests, cases/ with the model's fixed parameter set, and faults/ with the planted test bugs |
+| tests/ | unit tests, cases/ with the model's fixed parameter set and a small Yosys netlist, and faults/ with the planted test bugs |
 | doc/ | datasheet, plots, design review tables, failure notes, and the records |

@@ -1,22 +1,24 @@
-# prescaler: divide-by-four prescaler, SKY130
+# prescaler: divide-by-four/five prescaler, SKY130
 
 The prescaler is a hard macro that divides the differential VCO signal of a 2.0 GHz frequency
-synthesizer by four and drives a CMOS clock into 20 fF. The first divide-by-two is a travelling-wave
-divider (presc_twdiv), two resistively coupled lvt pairs steered in turn by a clocked pair, drawn in
-Magic and extracted. The second is a CML master-slave divider, clocked through a summing pair so that
-the core's drains carry little load. An AC-coupled, self-biased input buffer with a limiting second
-stage drives the core, and a CML-to-CMOS converter drives the output. A bias mirror fed from a bench
-current distributes the tail currents, and a power-down pin diverts that current, cuts every tail
-and holds the output low until the bias has settled again.
+synthesizer by four, or by five while mc is high for a pulse-swallow counter, and drives a CMOS clock
+into 20 fF. The first divide-by-two is a travelling-wave divider (presc_twdiv), two resistively
+coupled lvt pairs steered in turn by a clocked pair, drawn in Magic and extracted. The second is a CML
+master-slave divider, clocked through a summing pair so that the core's drains carry little load.
+Its four phases feed a phase selector with one CML flip-flop a phase, which the modulus logic moves by
+one phase in each output period while mc is high. An AC-coupled, self-biased input buffer with a
+limiting second stage drives the core, and a CML-to-CMOS converter drives the output. A bias mirror fed
+from a bench current distributes the tail currents, and a power-down pin diverts that current, cuts
+every tail and holds the output low until the bias has settled again.
 
 ## Block diagram
 
 ```
- inp/inn ──║──▶ presc_inbuf ──ckp/ckn──▶ presc_twdiv ──i1 i2 i3 i4──▶ presc_msdiv ──op/on──▶ presc_cml2cmos ──▶ out
-  50 ohm   MIM   two stages, limiting     fin/2, 4 phases              summing pair,             AC-coupled, 20 fF
-                      ▲                         ▲                      fin/4, CML                  ▲       ▲
- ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────────┴─────────── pd, pdb ───┘ ready ┘
- pd ─────▶
+ inp/inn ──║──▶ presc_inbuf ──ckp/ckn──▶ presc_twdiv ──i1..i4──▶ presc_msdiv ──op/on, mp/mn──▶ presc_phsel ──selp/seln──▶ presc_cml2cmos ──▶ out
+  50 ohm   MIM   two stages, limiting     fin/2, 4 phases         fin/4, 4 phases              1 of 4                    AC-coupled, 20 fF
+                      ▲                         ▲                      ▲                        ▲  ▲ request[3:0]          │ clk
+ ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────┴────────────────────────┘  └──── presc_dmlogic ◀──┤
+ pd ─────▶            └── pd, ready ──────────────────────────────────────────────────────────────────────── ▲ mc ─────▶ ┘
 ```
 
 ## Pins
@@ -28,9 +30,11 @@ and holds the output low until the bias has settled again.
 | inp, inn | input | VCO signal, AC-coupled inside through 0.3 pF |
 | ibias | input | 100 uA sunk from an external current source |
 | pd | input | CMOS, high for power-down |
-| out | output | CMOS clock at fin/4 into 20 fF, held low in power-down and until ready |
+| mc | input | CMOS modulus control, taken at each falling edge of out; high makes the next output period five input periods long |
+| out | output | CMOS clock at fin/4 (fin/5) into 20 fF, held low in power-down and until ready |
 
-The internal signal ready (presc_bias to presc_cml2cmos) is not a pin.
+The internal signal ready (presc_bias to presc_cml2cmos and presc_dmlogic) is not a pin. The swallow
+counter that drives mc is clocked by the falling edge of out.
 
 ## Operating conditions
 
@@ -39,7 +43,8 @@ The internal signal ready (presc_bias to presc_cml2cmos) is not a pin.
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Bias current into ibias | | 100 | | uA |
-| Input frequency | 1.0 | 2.0 | 2.0 (2.5 stretch) | GHz |
+| Input frequency, divide by four | 1.0 | 2.0 | 2.0 (2.5 stretch) | GHz |
+| Input frequency, divide by five (mc high) | 1.0 | 2.0 | 2.0 | GHz |
 | Input level, differential EMF of two 50 ohm sources | see Sensitivity | 200 | | mVppd |
 | Output load | | 20 | | fF |
 
@@ -100,18 +105,88 @@ lift), with time constants of 5.3 to 5.6 ns at the fast corners. Each latch has 
 each latch output moves once a half period, and each hold device is twice as wide as its track
 device, so a latch holds through the clock crossing.
 
+### Phase selector
+
+The master-slave divider's two latches give four phases at fin/4, each lagging the one before by
+one input period Tin: phase 0 is the slave (op - on), phase 1 the master (mp - mn), phase 2 and 3
+their inverses. presc_phsel passes one of them to the converter. Moving the selection from phase k to
+phase k + 1 adds one Tin to the output period in which it happens, so one move in every period
+divides by five.
+
+Each branch j has a CML flip-flop clocked by the rising edge of its own phase, which takes request
+line j from the modulus logic. The phases reach the flip-flops' clocked pairs through level shifters
+of 0.25 V (a res_high_po resistor with a MIM capacitor across it, on a 20 uA sink), and each master
+latch compares its CMOS request line with the shared node reference, 0.35 V under vdd. Flip-flop 0
+has its inputs swapped, because the logic stores phase 0 inverted.
+
+Branch j conducts while flip-flop j holds 1 and flip-flop j + 1 holds 0, and branch 0 conducts for
+any pattern that names no single branch:
+
+| Flip-flops 3 2 1 0 | Branch | Flip-flops 3 2 1 0 | Branch |
+|---|---|---|---|
+| 0000 | 0 | 1000 | 3 |
+| 0001 | 0 | 1001 | 0 |
+| 0010 | 1 | 1010 | 0 |
+| 0011 | 1 | 1011 | 1 |
+| 0100 | 2 | 1100 | 3 |
+| 0101 | 0 | 1101 | 0 |
+| 0110 | 2 | 1110 | 3 |
+| 0111 | 2 | 1111 | 0 |
+
+Three single-level CML gates form en1 to en3, each with a series pair for its AND term, and their
+outputs are shifted onto the steering level. One 400 uA tail serves all four branches through 32 um
+steering devices: branch 0's device sits on a pass level, and any enable that is high steals the tail
+for its branch. The enable gates return their current through one shared resistor, so the pass level
+falls 0.26 V whenever an enable is high and stays low while one enable hands over to the next. Each
+branch is an 8 um lvt pair on its phase into the shared 1.3 kohm loads selp and seln. Three-hot
+patterns occur in a run of moves at 2.0 GHz, because the old line's flip-flop takes its 0 one output
+period late, and they select the newest line.
+
+During a move the request is two-hot, so flip-flop k still holds 1 when flip-flop k + 1 takes its 1
+at the rising edge of phase k + 1. Both phases are then high for one Tin, and branch k + 1 turns on and
+branch k turns off inside that window, one gate delay after the edge. The block draws 1.25 mA at tt
+plus its 0.1 mA bias leg, and 0.7 nA at ff_hot with pd high, since every tail hangs on nb_ps.
+
+### Modulus logic
+
+presc_dmlogic is `rtl/presc_dmlogic.sv`. Yosys maps it on sky130_fd_sc_hd with the typical Liberty
+(`make logic`, rtl/synth.tcl), and rtl/spice_netlist.py types the gate netlist out as instances of the
+kit's cells with estimated wire loads, so every chain bench simulates it as the kit's transistors.
+It has 20 cells on 282.8 um2, eight of them sky130_fd_sc_hd__dfrtp_1.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the converter's logic clock, whose rising edge is the one at which out falls |
+| ready | input | asynchronous reset, low while pd is high and until the bias has settled |
+| mc | input | modulus control, taken at the rising edge of clk |
+| request[3:0] | output | one line to each phase flip-flop of the selector; request[0] is low when phase 0 is requested |
+
+With r the requested lines in true polarity, lead[j] = r[j] and not r[j + 1] marks the newest line.
+If exactly one lead is set, the next request is lead[j] or (mc and lead[j - 1]), so it is two-hot
+during a move and one-hot at rest; any other pattern, and reset, request phase 0 alone. Every state
+therefore leads to a live selection at the next clock. The request lines come from a second bank of
+four registers with the pointer's inputs, so each line drives only its flip-flop in the selector, and
+the path from clk to a request line is one clock-to-output.
+
+mc taken high at the edge where out falls in one period lengthens the next period to five input
+periods. A swallow counter clocked by the falling edge of out has a whole output period to set mc up.
+
 ### CML-to-CMOS converter
 
-The divider's outputs are MIM-coupled into two inverters, each biased at its own threshold by two
+The selector's outputs are MIM-coupled into two inverters, each biased at its own threshold by two
 equal res_high_po resistors, one from its own output and one from the other stage's output, and
 weakly cross-coupled to the other inverter. The crossing then sits at each inverter's threshold at
 every corner, which centres the duty cycle. A gated inverter drives out into 20 fF. A PMOS header of
 L = 0.35 um cuts the inverters in power-down, and out is held low by the gated inverter while hold is
 high.
 
-hold comes from a sky130_fd_sc_hd__dfrtp_1 of the kit, clocked by the first inverter's output with
-ready on its data and reset inputs. ready is therefore taken on a rising edge of that output, while
-out is low, and out first rises at its next falling edge with a whole high pulse.
+The logic clock clk is an inverter of 3 / 6 um from the second inverter's output, so it rises where
+out falls, with 20 to 80 % edges of about 0.1 ns into the logic's nine register clocks. An equal
+inverter and load hang on the first inverter's output, so both stages stay alike. The release
+flip-flop, a sky130_fd_sc_hd__dfrtp_1 with ready on its data and reset inputs, takes ready on a rising
+edge of clk while out is low, so out first rises at the next half period with a whole high pulse. The
+output gate closes when enable is low or pd is high. pd reaches it through its own inverter, ahead of
+ready and the release flip-flop, so out gives no last pulse as the macro parks.
 
 ### Bias, power-down and ready
 

@@ -160,6 +160,83 @@ devices use 2 um fingers.
 injection. The bench splits the two loops into a common-mode and a differential loop and combines
 voltage and current injection.
 
+**Logic clock too slow.** The first inverter that copies the first stage for the logic's clock,
+1 / 2 um, gave 107 ps (rise) and 95 ps (fall) at ss_cold, because the self-biased stage's own edge
+dominates. 2 / 4 um gave 81 and 71 ps into the five register clocks of the first logic. With the
+logic's second register bank the clock carries nine register clocks, so both the clock inverter and
+its twin on the other stage are now 3 / 6 um into 26 fF.
+
+**Last pulse when parking through pdb.** With hold = not (enable and pdb), pd rising 0.2 ns before a
+rising edge of out at tt still gave one 0.23 ns pulse after pd (park record, rises_after_pd = 1),
+because pdb lags pd by 0.15 ns (0.24 ns at ss_cold) and the weak pull-up added about 0.2 ns. pd now
+closes the gate through its own inverter and a 6 um pull-up, and hold rises 0.12 ns (tt) to 0.21 ns
+(ss_cold) after pd crosses vdd/2.
+
+## Phase selector
+
+**Source followers do not fit at ss_cold.** lvt followers meant to shift the phases down for the
+flip-flops' clocked pairs measured a Vgs of 0.84 V at 20 uA/um with the source at 0.53 V, which
+would leave the clocked pair's source near 0 V. The phases are shifted by 0.25 V through a resistor
+with a MIM capacitor across it and a 20 uA sink.
+
+**Branch 0 kept 73 % of the tail.** With 8 um steering devices and the poly head of res_high_po_0p69
+taken as 1.0 kohm (it is 0.53 kohm), the enable swing was too small, branch 0 lost a quarter of the
+tail to the idle selects, and one period read 4.90 (division with mc high, tt, 2.0 GHz). 16 um
+steering devices and a 0.5 V enable swing gave 4.974 to 5.024.
+
+**Slow converter input.** At 250 uA into 1.53 kohm the converter took 514 to 541 ps from the
+selector's crossing to out at ss_cold, because its self-biased inputs load each side with about
+130 fF. The selector now steers 400 uA into 1.3 kohm (447 to 461 ps).
+
+**Glitch at the moves from branch 1 to 2 and 2 to 3.** With branch 0's pass device on a fixed gate
+halfway between the select levels, the two selects met at that level during a move, branch 0 took a
+third of the tail while phase 0 was low, and selp - seln fell from 0.44 to 0.05 V within its high
+half (ss_cold, 2.0 GHz, periods 4.93 to 5.09). The enable gates now return their current through a
+shared resistor, so the pass level falls 0.26 V whenever any enable is high and stays low while one
+enable hands over to the next.
+
+**Pass level too low.** At 0.55 V under vdd the pass level left the selector's tail 0.25 V at
+ss_cold, branch 0 carried 7 % less than the others and ran 30 ps slower (periods 4.939 to 5.063).
+At 0.45 V under vdd the periods read 4.979 to 5.022.
+
+**Division by five misses its band by a few picoseconds.** div5_tt allows every period within 4.99
+to 5.01 input periods, 5 ps at 2.0 GHz. Each branch reaches out with its own delay, because the idle
+steering devices take a few per cent of the tail from whichever branch conducts, so the branches give
+0.36 to 0.44 V of swing, and the converter's self-biased inverters turn a smaller swing into a later
+edge. The selector's own delays agree within 2 ps at tt, but the converter's differ by up to 5 ps at
+tt, 7 ps at ff_hot and 17 ps at ss_cold (division bench with mc high, 2.0 GHz, branch by branch). Three
+changes were tried, each at tt, ss_cold and ff_hot:
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 um steering devices, pass 0.45 V under vdd | 4.9929 to 5.0124 | worst 5.0261 (selector deck) | 4.9784 to 5.0135 |
+| pass level 0.1 V higher | 4.9457 to 5.0321 | 4.979 to 5.0263 | 4.928 to 5.0711 |
+| 32 um steering devices | 4.9935 to 5.0102 | 4.9767 to 5.0254 | 4.9849 to 5.0112 |
+| 32 um and the pass level 0.05 V higher | 4.9906 to 5.0172 | 4.9772 to 5.0241 | 4.9797 to 5.0176 |
+
+A higher pass level gives branch 0 its full swing but takes it from branches 2 and 3, and the
+periods also move with the transition, not only with the branch, which points at the converter's
+coupling recovering from each move. The design keeps 32 um steering devices and the 0.45 V pass
+level. div5_tt stays in the pending list, and every period stays within 1 % of five input periods.
+
+## Modulus logic
+
+**The request bank was merged.** The first synthesis kept only 4 flip-flops. keep on the RTL
+variable protects the wire, not the register, so Yosys's opt_merge folded the two identical banks.
+The script now sets keep on the registers after proc and asserts eight dfrtp_1.
+
+**False undriven request.** check -assert reported the request lines as used without a driver,
+because the kit's cells had no port directions. The script reads the Liberty file with
+read_liberty -lib first.
+
+**An assert that checked nothing.** The assert that no other sequential cell remains, written inside
+Tcl braces, reached Yosys as one argument. It was rewritten with %u, and a deliberately wrong version
+now fails.
+
+**A state deck of 32 copies ran out of time.** The first netlist test held one copy of the logic for
+each of the 32 cases and hit pytest's 900 s limit at 5.9 GB, because every kit device carries its own
+model copy. One copy is now loaded per case through parameterised .ic values and reset (36 s).
+
 ## Bias and wake-up
 
 **Runts on out while the bias settled.** With out gated by pd alone, the wake record at tt showed out
@@ -288,6 +365,21 @@ configuration, so the model bench started after 12 min and its last rounds of se
 for about 1.5 min, and the core's own configuration, started once the chain's faults began, ran
 5.6 min beside two fault runs. The model bench is now listed first, and the core bench settles for
 20 ns in place of 40 ns before its 48 judged periods. The next run took 23 min 49 s.
+
+**The chain's runs took six times as long.** With the selector and the logic in the chain a division
+run at tt took 12 min where it took 2 min. The logic's 312 kit devices doubled the load time of each
+step, and the seeded noise sources, held for 5 ps, forced a time point about every 1.1 ps (17849
+points in 20 ns). Held for 20 ps, with their sigma halved so that the density stays, the same run
+takes 7007 points and half the time (27.4 s against 54.7 s for 20 ns at tt). The core bench and the
+model bench's core runs now hold the selection with a kit tie cell in place of the logic.
+
+**Request margin at the end of the record.** The first request margin failed every run with mc
+high, because a request set in the record's last phase period has its edge beyond the end. Sets in
+the last phase period are not judged.
+
+**Model bench searches after reset.** The division and clocked-core decks now hold pd high for their
+first 5 ns, so the logic starts in reset, and ready releases out 10.7 to 14.7 ns after pd falls. The
+searches' 10 ns of settling then judged periods before out ran, so they settle for 25 ns.
 
 ## Model bench
 
