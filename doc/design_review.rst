@@ -280,7 +280,7 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - swallow at 2.0 GHz, ss_cold, at risk
      - The logic's registers are positive-edge dfrtp_1 clocked by a sharp copy of the converter's
        first stage, and each request line comes from a register that drives the selector alone.
-     - request_margin_ps of the division bench with mc high: XXV3 at ss_cold and 2.0 GHz (make
+     - request_margin_ps of the division bench with mc high: 736 ps at ss_cold and 2.0 GHz (make
        div5, doc/div5.md), target 150 ps; flow_setup_slow is not built yet
    * - V4
      - The release flip-flop takes ready on a rising edge of the first stage, and enable must reach
@@ -288,18 +288,18 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - margin
      - The release flip-flop takes the sharp logic clock.
      - first_pulse_pct of the wake bench at ss_cold, 2.0 and 2.5 GHz (make first-pulse,
-       doc/first_pulse.md): XXV4
+       doc/first_pulse.md): 101.0 and 101.4 % of the second pulse, target at least 90 %
    * - V5
      - The model bench's clocked core loaded the core's drains with 8 fF of wire where the top has
        2 fF, so the model's window sat lower than the chain's.
      - model_agree margin
      - The top's wire estimates are one subcircuit (presc_wires) that the top and every bench
        that rebuilds part of the chain instantiate.
-     - model_agree: XXV5
+     - model_agree at tt: 1.53 % (was 14.91 %), with the core's own frequency at 0.927 GHz in the model bench as in the chain's window
    * - V6
      - When pd rises, the output gate closes only after ready has fallen and the release flip-flop
        has reset, so out can give one pulse as the macro parks.
      - minor
      - pd closes the output gate through its own inverter, beside enable.
      - the park record at tt and ss_cold, pd rising at four points of the output period (make park,
-       doc/park.md): XXV6
+       doc/park.md): no rising edge on out after pd at any of the eight points

@@ -1,93 +1,113 @@
 # lubra-prescale
 
-A divide-by-four prescaler hard macro on SKY130 for the 2.0 GHz frequency synthesizer of a TV tuner.
-It takes the differential VCO signal, divides it by four and drives a CMOS clock into 20 fF. The
-first divide-by-two is a travelling-wave divider after W. D. Kasperkovitz, "Frequency-dividers for
-ultra-high frequencies", Philips Technical Review 38 (1978/79), section "Divider-by-two based on the
-travelling-wave principle". Two resistively coupled lvt pairs are steered in turn by a clocked pair,
-so the drain and gate waves step one position per half input period. The second divide-by-two is a
-CML master-slave divider, whose clock is summed from the core's phases by small capacitors and a
-summing pair, so the core's drains carry little load. A power-down pin parks the macro, and after
-enable out stays low until the bias has settled and then starts with a whole pulse.
+A divide-by-four/five prescaler hard macro on SKY130 for the 2.0 GHz frequency synthesizer of a TV
+tuner. It takes the differential VCO signal, divides it by four, or by five while mc is high for a
+pulse-swallow counter, and drives a CMOS clock into 20 fF. The first divide-by-two is a
+travelling-wave divider after W. D. Kasperkovitz, "Frequency-dividers for ultra-high frequencies",
+Philips Technical Review 38 (1978/79), section "Divider-by-two based on the travelling-wave
+principle". Two resistively coupled lvt pairs are steered in turn by a clocked pair, so the drain and
+gate waves step one position per half input period. The second divide-by-two is a CML master-slave
+divider, whose clock is summed from the core's phases by small capacitors and a summing pair, so the
+core's drains carry little load. Its four phases, one input period apart, feed a phase selector with
+one CML flip-flop a phase. The modulus logic, synthesised on the kit's standard cells, moves the
+selection by one phase in each output period while mc is high, which adds one input period to it. A
+power-down pin parks the macro, and after enable out stays low until the bias has settled and then
+starts with a whole pulse.
 
 ```
- inp/inn ──║──▶ presc_inbuf ──ckp/ckn──▶ presc_twdiv ──i1 i2 i3 i4──▶ presc_msdiv ──op/on──▶ presc_cml2cmos ──▶ out
-  50 ohm   MIM   two stages, limiting     fin/2, 4 phases              summing pair,             AC-coupled, 20 fF
-                      ▲                         ▲                      fin/4, CML                  ▲       ▲
- ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────────┴─────────── pd, pdb ───┘ ready ┘
- pd ─────▶
+ inp/inn ──║──▶ presc_inbuf ──ckp/ckn──▶ presc_twdiv ──i1..i4──▶ presc_msdiv ──op/on, mp/mn──▶ presc_phsel ──selp/seln──▶ presc_cml2cmos ──▶ out
+  50 ohm   MIM   two stages, limiting     fin/2, 4 phases         fin/4, 4 phases              1 of 4                    AC-coupled, 20 fF
+                      ▲                         ▲                      ▲                        ▲  ▲ request[3:0]          │ clk
+ ibias ──▶ presc_bias ┴── local bias currents ──┴──────────────────────┴────────────────────────┘  └──── presc_dmlogic ◀──┤
+ pd ─────▶            └── pd, ready ──────────────────────────────────────────────────────────────────────── ▲ mc ─────▶ ┘
 ```
+
+mc is taken at each falling edge of out, and high makes the next output period five input periods
+long, so the swallow counter is clocked by the falling edge of out. Division by five is offered from
+1.0 to 2.0 GHz, division by four up to 2.5 GHz.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the circuit of each block,
-every figure over the corners, the sensitivity window and the real-number model. Every block is
+every figure over the corners, the sensitivity window and the real-number model. Every analog block is
 hand-written SPICE for ngspice 45 on the kit's devices, one subcircuit a file in `cells/`, and the top
-`prescaler` in `cells/prescaler.spice` carries the estimated wire loads between the blocks. The
-divide-by-five mode of the locked limits (div5_tt, swallow and the modulus logic's rows) is not built
-yet and stands in `signoff/pending`.
+`prescaler` in `cells/prescaler.spice` carries the estimated wire loads between the blocks in one
+subcircuit that the benches which rebuild part of the chain use too. The modulus logic is
+SystemVerilog (`rtl/presc_dmlogic.sv`), mapped by Yosys on sky130_fd_sc_hd at build time and simulated
+in every chain bench as the kit's transistors. Its own bench, its reset test, its flow, its planted
+fault and the swallow bench are not built yet and stand in `signoff/pending`.
 
 ## Results
 
 Figures of `signoff run signoff/prescaler.toml` (signoff 1.6c), as `.ci/run` made them in a fresh
-clone in the run of 23 min 32 s given under Commands. Every bench simulates the extracted
-travelling-wave core and the other blocks as schematic netlists with junction areas and wire
-estimates. The worst value over the corners of each row is given. Ratios differ from 4 by the period
-jitter that the seeded noise sources of the benches cause, 0.30 to 0.57 ps rms over the corners at
-200 mVppd, an estimate (doc/datasheet.md, Period jitter).
+clone in the run given under Commands. Every bench simulates the extracted travelling-wave core and
+the other blocks as schematic netlists with junction areas and wire estimates, and the modulus logic
+as the kit's cells. The worst value over the corners of each row is given. Ratios differ from the
+modulus by the period jitter that the seeded noise sources of the benches cause, an estimate
+(doc/datasheet.md, Period jitter), and with mc high by the branches' own delays.
 
 | Row | Limit | Figure | Bench | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 3.99 to 4.01 | 3.9986 | div | tt | extracted core | met |
-| div_1g0 | 3.99 to 4.01 | 3.9989 | div | ff_hot | extracted core | met |
-| div_1g5 | 3.99 to 4.01 | 4.0022 | div | ss_hot | extracted core | met |
-| div_2g0 | 3.99 to 4.01 | 4.0026 | div | ss_cold | extracted core | met |
-| duty | 45 to 55 % | 51.14 % | div | ff_hot | extracted core | met |
-| idd | at most 7.5 mA | 4.87 mA | div | tt | extracted core | met |
-| ipd | at most 2 uA | 0.165 uA | wake | ff_hot | extracted core | met |
-| wake | at most 50 ns | 16.80 ns | wake | ss_hot | extracted core | met |
-| mismatch | 3.99 to 4.01 | 3.9979 | div, 10 samples | tt | extracted core | met |
-| startup | 3.99 to 4.01 | 4.0026 | power_up | ss_cold | extracted core | met |
-| stability | at least 45 deg | 102.4 deg | stability | ss_cold | extracted core | met |
-| model_agree | at most 20 % | 14.91 % | model | tt | model against extracted core | met |
-| div5_tt | 4.99 to 5.01 | 3.9986 | div | tt | extracted core | not built, pending |
+| function_tt | 3.99 to 4.01 | 4.0013 | div | tt | extracted core | met |
+| div_1g0 | 3.99 to 4.01 | 4.0020 | div | ss_cold | extracted core | met |
+| div_1g5 | 3.99 to 4.01 | 3.9979 | div | ss_hot | extracted core | met |
+| div_2g0 | 3.99 to 4.01 | 4.0021 | div | ss_cold | extracted core | met |
+| duty | 45 to 55 % | 51.10 % | div | ff_hot | extracted core | met |
+| idd | at most 7.5 mA | 6.41 mA (6.43 mA with mc high, doc/div5.md) | div | tt | extracted core | met |
+| ipd | at most 2 uA | 0.192 uA | wake | ff_hot | extracted core | met |
+| wake | at most 50 ns | 17.97 ns | wake | ss_cold | extracted core | met |
+| mismatch | 3.99 to 4.01 | 3.9980 | div, 10 samples | tt | extracted core | met |
+| startup | 3.99 to 4.01 | 4.0019 | power_up | ff_hot | extracted core | met |
+| stability | at least 45 deg | 100.0 deg | stability | ss_cold | extracted core | met |
+| model_agree | at most 20 % | 1.53 % | model | tt | model against extracted core | met |
+| div5_tt | 4.99 to 5.01 | 5.0102 | div | tt | extracted core | missed, in `signoff/pending` after four recorded designs (doc/failures.md) |
 | swallow, logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | not measured | | | | not built, pending |
-| div_2g5_slow (stretch) | 3.99 to 4.01 | 3.9951 | div | ss_hot | extracted core | met (ss_cold 4.0023) |
-| model_sens_1g0 (stretch) | at most 100 mV | 27.17 mV | model | tt | model | met |
+| div_2g5_slow (stretch) | 3.99 to 4.01 | 3.9966 (ss_hot), 4.0028 (ss_cold) | div | ss_cold, ss_hot | extracted core | met |
+| model_sens_1g0 (stretch) | at most 100 mV | 29.07 mV | model | tt | model | met |
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and LVS and reads
-core_div 1.9980 to 2.0018 over the corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01) on its extracted
-netlist. Its planted ring tap fault is caught by LVS, and it gives SIGNOFF PASS. The chain's two
-planted circuit faults, the exchanged ladder (r = 0.65) and the input coupling capacitors drawn at
-1 x 1 um, both fail function_tt (1.96 and 4.47 at tt, division bench on patched copies), and the
-coupling slip moves the model's sensitivity (doc/model_fault.md). The chain's run ends SIGNOFF OPEN,
-because the divide-by-five mode, its swallow bench and the modulus logic's rows and fault are not
-built yet. Each of them stands in `signoff/pending`, which the run prints, and nothing else fails.
+core_div 1.9982 to 2.0017 over the corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01) on its
+extracted netlist. Its planted ring tap fault is caught by LVS, and it gives SIGNOFF PASS. The chain's
+two planted circuit faults, the exchanged ladder (r = 0.65) and the input coupling capacitors drawn at
+1 x 1 um, both fail function_tt (2.17 and 1.77 at tt, division bench on patched copies). The chain's
+run ends SIGNOFF OPEN: div5_tt is missed, and the swallow bench, the modulus logic's bench, reset
+test, flow and planted fault are not built yet. Each of them stands in `signoff/pending`, which the
+run prints, and nothing else fails.
 
 Records outside CI, each named with its make target:
 
 | Record | Figure | Target | Status |
 |---|---|---|---|
-| worst period from 200 mVppd, every corner (CI run above) | 3.9951 to 4.0026 (div, 1.0 to 2.5 GHz), 3.9986 to 4.0026 (power_up) | 3.995 to 4.005 | met |
-| duty, every corner (CI run above) | 50.22 to 51.14 % | 47 to 53 % | met |
-| wake, every corner (CI run above) | 12.62 to 16.80 ns | at most 25 ns | met |
+| division by five, 1.0 and 2.0 GHz, every corner (`make div5`, doc/div5.md) | worst period 4.9849 to 5.0254, every period within 1 % of five input periods | 4.99 to 5.01 (the band of div5_tt) | within the band in 5 of 10 runs, missed at 2.0 GHz at four corners and at 1.0 GHz at ss_hot |
+| request margin at ss_cold, 2.0 GHz (same run) | 736 ps | at least 150 ps | met |
+| idd at tt, 2.0 GHz, mc high (same run) | 6.43 mA | at most 7.0 mA | met |
+| idd at tt, 2.0 GHz, mc low (CI run above) | 6.41 mA | at most 7.0 mA | met |
+| park, pd rising at four points of the output period, tt and ss_cold (`make park`, doc/park.md) | no rising edge on out after pd in 8 runs | none | met |
+| first pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (`make first-pulse`, doc/first_pulse.md) | 101.0 and 101.4 % of the second pulse | at least 90 % | met |
+| worst period from 200 mVppd, every corner, mc low (CI run above) | 3.9979 to 4.0028 (div, 1.0 to 2.5 GHz), 3.9983 to 4.0019 (power_up) | 3.995 to 4.005 | met |
+| duty, every corner, mc low (CI run above) | 49.78 to 51.10 % | 47 to 53 % | met |
+| wake, every corner (CI run above) | 13.17 to 17.97 ns | at most 25 ns | met |
 | runts after pd falls, every corner (CI run above) | 0 at every corner | 0 | met |
-| idd at tt, 2.0 GHz (CI run above) | 4.87 mA (5.57 mA at ff_hot) | at most 5.0 mA | met |
-| divider's load on a core drain (`make design`) | 14.4 fF at most, ss_hot | at most 15 fF | met |
-| core step at 2.5 GHz, heaviest step, ss_hot (`make design`) | 78 ps | at most 160 ps | met |
-| critical switching time at ff_cold and ff_hot (`make design`) | 4.76 and 2.67 times the measured clock's ramp | at least 2 | met |
-| core's own frequency at ss_hot (`make sensitivity`) | 0.765 GHz (0.927 at tt, 1.116 at ff_hot) | at least 0.85 GHz | missed, three attempts in doc/failures.md |
-| least dividing input, 1.0 to 2.5 GHz (`make sensitivity`, doc/sensitivity.csv) | 10 or less to 75.2 mVppd at 20 of 21 points, 109.4 mVppd at ss_hot and 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, three attempts in doc/failures.md |
-| least dividing input at 2.0 GHz (same run) | 10 or less (tt), 37.7 (ss_hot), 20.0 mVppd (ff_hot) | at most 50 mVppd | met |
-| 1.0 GHz from 100 mVppd at ff_hot (division bench, signoff sim) | 3.9973 | divides | met |
-| crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9978 to 4.0017, phase margin at least 101.8 deg, no runts | | every case divides |
-| model against the sensitivity window (`make model-sensitivity`, doc/model_sensitivity.csv) | 1.7 to 47 % at the 10 points with a measured window figure | | recorded |
-| model bench against the chain at 1.5 GHz (same run) | 14.91 % (tt), 8.84 % (ss_hot), 6.55 % (ff_hot) | at most 20 % | met |
-| model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 27.2 to 1227 mVppd at 1.0 GHz, 11.3 to 458 at 1.5 GHz, 10.6 to 383 at 2.0 GHz (tt) | | recorded |
+| headroom of the phase flip-flops' clocked devices at ss_cold (selector deck, design/phsel.toml) | master's track device 0.044 V while the reference side conducts | Vdsat + 50 mV | missed, the flip-flops divide correctly there |
+| divider's load on a core drain (`make design`) | 14.4 fF at most, ss_hot | at most 15 fF | met, before the selector |
+| core step at 2.5 GHz, heaviest step, ss_hot (`make design`) | 78 ps | at most 160 ps | met, before the selector |
+| critical switching time at ff_cold and ff_hot (`make design`) | 4.76 and 2.67 times the measured clock's ramp | at least 2 | met, before the selector |
+| core's own frequency at ss_hot (`make sensitivity`) | 0.765 GHz (0.927 at tt, 1.116 at ff_hot) | at least 0.85 GHz | missed, three attempts in doc/failures.md, before the selector |
+| least dividing input, 1.0 to 2.5 GHz (`make sensitivity`, doc/sensitivity.csv) | 10 or less to 75.2 mVppd at 20 of 21 points, 109.4 mVppd at ss_hot and 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, three attempts in doc/failures.md, before the selector |
+| least dividing input at 2.0 GHz (same run) | 10 or less (tt), 37.7 (ss_hot), 20.0 mVppd (ff_hot) | at most 50 mVppd | met, before the selector |
+| crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9978 to 4.0017, phase margin at least 101.8 deg, no runts | | every case divides, before the selector |
+| model against the sensitivity window at tt (model bench of the CI run above against doc/sensitivity.csv) | 29.07, 13.80, 7.76 and 37.74 mVppd at 1.0, 1.5, 2.0 and 2.5 GHz, within 3.1 to 8.0 % of the window where it has a figure | | recorded at tt; at ss_hot and ff_hot (`make model-sensitivity`, doc/model_sensitivity.csv) not made again, a record of the design before the selector |
+| model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 27.2 to 1227 mVppd at 1.0 GHz, 11.3 to 458 at 1.5 GHz, 10.6 to 383 at 2.0 GHz (tt) | | recorded before the selector |
 | mismatch, 30 samples at tt (`make mismatch`, doc/mismatch.md) | ratio worst 3.9980 at 1.0 GHz, 4.0044 at 2.0 GHz | | made on the design before the summing pair, not made again |
+
+"Before the selector" marks a record of the design before the phase selector and the logic joined
+the chain, which has not been made again. The records of the divider's load and the core's step come
+from the core and the master-slave divider alone, which the selector loads only through the
+master-slave divider's outputs.
 
 ## Commands
 
-    make sim                # the chain at tt: division, duty cycle and supply current
+    make sim                # the chain at tt with mc low and high: division, duty cycle, supply current, request margin
     make test               # unit tests and signoff run on every configuration in signoff/
+    make logic              # the modulus logic mapped by Yosys and typed out as SPICE, under build/logic
     make layout             # the core's GDS from its Magic script, under build/
     make design             # the core's analysis
     make sensitivity        # the sensitivity window, 0.5 to 3.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
@@ -95,17 +115,21 @@ Records outside CI, each named with its make target:
     make crossings          # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
     make model-sensitivity  # the model bench at tt, ss_hot and ff_hot against the window (doc/model_sensitivity.csv)
     make model-fault        # the model bench on a patched clone with the coupling capacitors at 1 x 1 um (doc/model_fault.md)
+    make div5               # division by five at 1.0 and 2.0 GHz, every corner, with the request margin (doc/div5.md)
+    make park               # pd rising at four points of the output period, tt and ss_cold (doc/park.md)
+    make first-pulse        # the first pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (doc/first_pulse.md)
     make records            # phase and wake-up waveforms at tt for the datasheet (doc/phases.csv, doc/wake.csv)
     make plots              # the datasheet's plots from the records in doc/, with matplotlib
     make picture            # the core's layout picture, drawn by the klayout module of $PYTHON_EXE
 
-`make sim` and `make test` set up and run everything on a fresh machine. The records are made outside
-CI, each from `signoff sim` runs, and `JOBS=N` sets the runs they start at once. The sensitivity
-window took 74 min with JOBS=5 on 8 cores. `make test` runs the unit tests beside the sign-off runs,
-and starts the core's configuration once the chain's run has reached its planted faults. `.ci/run`
-runs `make test` on a fresh clone, and with an empty HOME on 8 cores the last run took 23 min 32 s
-and the one before it 23 min 49 s. An earlier run of the same circuits, with the model bench listed
-after the division runs and the core bench settling for 40 ns, took 25 min 45 s.
+`make sim` and `make test` set up and run everything on a fresh machine. `make sim` prints the rows
+that signoff sim judges at tt and then a table of every run's figures. signoff sim exits 1 there
+while div5_tt is missed, so make ignores its status, and the table fails where a run gave no figures.
+The records are made outside CI, each from `signoff sim` runs, and `JOBS=N` sets the runs they start
+at once. `make test` builds the logic, then runs the unit tests beside the sign-off runs, and starts
+the core's configuration once the chain's run has reached its planted faults. `.ci/run` runs `make
+test` on a fresh clone, and with an empty HOME on 8 cores the last run took 54 min 24 s, against an aim of 30 min (doc/failures.md, Benches); `make sim` ran beside it in another clone for its last 25 min, with two simulations. The last run before
+the selector and the logic joined the chain took 23 min 32 s.
 
 ## Tools
 

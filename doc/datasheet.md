@@ -191,9 +191,10 @@ ready and the release flip-flop, so out gives no last pulse as the macro parks.
 ### Bias, power-down and ready
 
 A diode-connected nfet_01v8 (8 / 0.5 um) takes the 100 uA of ibias, and a PMOS mirror gives each
-block a copy into a local diode, so no bias line carries more than about 0.25 pF. The analysis puts
-each line's settling at 3.5 to 4.0 ns at ss_cold, and the wake bench measures 6.2 to 7.1 ns to within
-2 % over the corners (t_bias_ns). While pd is high, ibias is shunted to vss, every NMOS bias line is
+block a copy into a local diode (nb_in, nb_tw, nb_ms and nb_ps), so no bias line carries more than
+about 0.25 pF. The analysis puts
+each line's settling at 3.5 to 4.0 ns at ss_cold, and the wake bench measures 6.6 to 7.6 ns to within
+2 % over the corners (t_bias_ns, CI run). While pd is high, ibias is shunted to vss, every NMOS bias line is
 pulled to vss and the PMOS mirror's gate to vdd.
 
 ready is low while pd is high or while nb_ms is below the threshold of a starved inverter. A 1.2 /
@@ -246,42 +247,74 @@ Min and max are taken over the five corners, and typ is the tt figure.
 
 | Row | Limit | Min | Typ | Max | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 3.9986 | | div | extracted core |
-| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9989 | 4.0009 | 4.0010 | div | extracted core |
-| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9984 | 4.0018 | 4.0022 | div | extracted core |
-| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9986 | 3.9986 | 4.0026 | div | extracted core |
-| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 50.22 % | 50.95 % | 51.14 % | div | extracted core |
-| Supply current at 2.0 GHz, tt (idd) | at most 7.5 mA | | 4.87 mA | | div | extracted core |
-| Powered-down current at ff_hot (ipd) | at most 2 uA | | | 0.165 uA | wake | extracted core |
-| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 12.62 ns | 14.70 ns | 16.80 ns | wake | extracted core |
-| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9979 | | 4.0016 | div | extracted core |
-| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9986 | 3.9986 | 4.0026 | power_up | extracted core |
-| Phase margin of the self-bias loops (stability) | at least 45 deg | 102.4 deg | 113.5 deg | 118.5 deg | stability | extracted core |
-| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 14.91 % | | model | model, extracted core |
-| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9951 (ss_hot) | | 4.0023 (ss_cold) | div | extracted core |
-| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 27.17 mV | | model | model |
-| Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | not built | | div | |
+| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 4.0013 | | div | extracted core |
+| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9986 | 3.9989 | 4.0020 | div | extracted core |
+| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9979 | 4.0011 | 4.0018 | div | extracted core |
+| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9984 | 4.0013 | 4.0021 | div | extracted core |
+| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 49.78 % | 50.93 % | 51.10 % | div | extracted core |
+| Supply current at 2.0 GHz, tt, mc low (idd) | at most 7.5 mA | | 6.41 mA | | div | extracted core |
+| Powered-down current at ff_hot (ipd) | at most 2 uA | | | 0.192 uA | wake | extracted core |
+| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 13.17 ns | 15.27 ns | 17.97 ns | wake | extracted core |
+| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9980 | | 4.0017 | div | extracted core |
+| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9983 | 4.0018 | 4.0019 | power_up | extracted core |
+| Phase margin of the self-bias loops (stability) | at least 45 deg | 100.0 deg | 109.3 deg | 114.8 deg | stability | extracted core |
+| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 1.53 % | | model | model, extracted core |
+| Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | 5.0102 (missed) | | div | extracted core |
+| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9966 (ss_hot) | | 4.0028 (ss_cold) | div | extracted core |
+| Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 29.07 mV | | model | model |
 | Swallow, modulus logic and flow rows | | | not built | | | |
 
 All inputs are 200 mVppd. The phase margin is that of the worst loop at each corner. Loops whose
 gain stays below one (the converter's differential loop and the buffer's common-mode loop) are
-reported as 180 deg and left out of the table. The divide-by-five mode has no modulus input yet, so
-the division bench ignores its mc parameter and div5_tt reads 3.9986.
+reported as 180 deg and left out of the table.
 
-The division ratio is the worst of 48 output periods after 40 ns, in input periods. Ratios differ
-from 4 by the period jitter of the seeded noise sources of the benches. The duty cycle and supply
+The division ratio is the period of 48 after 40 ns that lies furthest from the commanded modulus, 4
+with mc low and 5 with mc high, in input periods. Ratios differ from the modulus by the period jitter
+of the seeded noise sources of the benches, and with mc high by the branches' own delays. The duty cycle and supply
 current are taken over the same periods. The wake-up time runs from the fall of pd to the first
 output edge after which every period is four input periods within 5 %. The powered-down current is
 the mean supply current over the 20 ns before pd falls.
 
-The division bench also prints the differential clock at the core, 0.595 to 0.720 Vppd over the
+The division bench also prints the differential clock at the core, 0.595 to 0.731 Vppd over the
 corners (clock_swing_vppd), the latch clock at 85 % of its half periods, 0.245 Vppd at ff_hot and
-1.0 GHz to 0.619 Vppd at ss_cold (latch_clock_end_vppd), and the pin swing, 0.194 to 0.198 Vppd
-(input_vppd). The supply current at 2.0 GHz is 4.32 mA at ss_cold to 5.57 mA at ff_hot.
+1.0 GHz to 0.619 Vppd at ss_cold (latch_clock_end_vppd), and the pin swing, 0.193 to 0.197 Vppd
+(input_vppd). The supply current at 2.0 GHz with mc low is 5.70 mA at ss_cold to 7.27 mA at ff_hot,
+and with mc high 6.43 mA at tt (doc/div5.md). The wake bench's first pulse after wake-up is 100.1 to
+101.0 % of the second at 2.0 GHz over the corners (first_pulse_pct).
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, kind analog) passes Magic and KLayout DRC and
-netgen LVS, and its core bench on the extracted netlist reads core_div 1.9980 to 2.0018 over the corners
+netgen LVS, and its core bench on the extracted netlist reads core_div 1.9982 to 2.0017 over the corners
 at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01).
+
+## Division by five
+
+With mc held high the logic moves the selection by one phase in every output period. The division
+bench was run with mc high at 1.0 and 2.0 GHz at every corner (`make div5`, doc/div5.md), judging 48
+periods after 40 ns against five input periods:
+
+| Corner | Worst period at 1.0 GHz | Worst period at 2.0 GHz | Duty at 2.0 GHz | idd at 2.0 GHz | Request margin at 2.0 GHz |
+|---|---|---|---|---|---|
+| tt | 4.9970 | 5.0102 | 59.24 % | 6.430 mA | 1071 ps |
+| ss_cold | 5.0048 | 5.0254 | 55.79 % | 5.708 mA | 736 ps |
+| ss_hot | 4.9895 | 5.0214 | 58.68 % | 5.794 mA | 834 ps |
+| ff_cold | 4.9975 | 5.0062 | 59.48 % | 6.983 mA | 1196 ps |
+| ff_hot | 4.9931 | 4.9849 | 59.67 % | 7.307 mA | 1190 ps |
+
+Every period lies within 1 % of five input periods, and out never misses or gains an edge. The
+duty cycle is near 60 %, since out is high for three input periods and low for two. The band of
+div5_tt, 4.99 to 5.01, holds at 1.0 GHz at every corner but ss_hot, and at 2.0 GHz at ff_cold. At
+2.0 GHz a period spans 5 ps of the band, and each branch reaches out with its own delay: the idle
+steering devices take a few per cent of the tail from the conducting branch, so the branches give
+slightly different swings, and the converter's self-biased inverters turn a smaller swing into a
+later edge. The selector's own delays agree within 2 ps at tt, while the converter's differ by up to
+5 ps at tt and 17 ps at ss_cold (Design failures, Phase selector). div5_tt reads 5.0102 at tt and
+stands in signoff/pending.
+
+The request margin is the least time by which a request line crosses the selector's reference
+before the rising edge of the phase that takes it, over every line that is set. It is 736 ps at
+ss_cold and 2.0 GHz against a target of 150 ps. The kit's cell netlists carry no layout parasitics,
+so their clock-to-output in ngspice is about 30 to 40 % shorter than Liberty's, and the margin reads
+high by that much.
 
 ## Sensitivity
 
@@ -289,7 +322,7 @@ at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01).
 
 The least dividing input is the smallest EMF from which every judged output period holds four input
 periods within 0.01 of an input period. The points are the transistor window of `make sensitivity`
-(doc/sensitivity.csv): a bisection of vid from 10 to 400 mVppd to 5 % at each frequency from 0.5 to
+(doc/sensitivity.csv), made on the design before the phase selector and not made again: a bisection of vid from 10 to 400 mVppd to 5 % at each frequency from 0.5 to
 3.5 GHz in 0.25 GHz steps, each run judging 16 output periods after 10 ns. A point marked at 10 mVppd
 divides at the bottom of the range, and a point marked at 400 mVppd does not divide there. The dashed
 lines are the model of `make model-sensitivity` (doc/model_sensitivity.csv), over the 1.0 to 2.5 GHz
@@ -324,24 +357,35 @@ switches faster than its critical switching time.
 ![pd and out around wake-up at tt](wake.png)
 
 pd and out at tt for a 2.0 GHz, 200 mVppd input, with time counted from the fall of pd (`make
-records`, doc/wake.csv). out stays at 0 V while the bias lines settle and until ready rises, and its
-first pulse at 14.6 ns is a whole one. The bias lines settle within 2 % in 6.2 to 7.1 ns over the
+records`, doc/wake.csv, a record of the design before the phase selector, not made again). out stays at 0 V while the bias lines settle and until ready rises, and its
+first pulse at 14.6 ns is a whole one. The bias lines settle within 2 % in 6.6 to 7.6 ns over the
 corners (t_bias_ns of the wake bench), and ready rises 4.4 ns or more after the last of them. The
 wake bench counts every pulse on out after pd falls that misses 10 % or 90 % of vdd or is narrower
 than a quarter of an output period (runts), and reads 0 at every corner (CI run).
+
+The release flip-flop takes ready on the logic clock's rising edge, where out falls, so out's first
+high pulse is as wide as the later ones. At ss_cold the first pulse is 101.0 % of the second at
+2.0 GHz and 101.4 % at 2.5 GHz, with wake-up times of 17.97 and 17.29 ns and no runts (`make
+first-pulse`, doc/first_pulse.md).
+
+When pd rises, its own inverter closes the output gate 0.12 ns (tt) to 0.21 ns (ss_cold) after pd
+crosses vdd/2, ahead of ready and the release flip-flop, so out stops low without a last pulse. A
+high pulse under way is cut short. With pd rising at four points of the output period at tt and
+ss_cold, out gives no rising edge after pd in any of the eight runs (`make park`, doc/park.md).
 
 ## Waveforms
 
 ![Core phases and out at 2.0 GHz, tt](phases.png)
 
 The four core phases and out at tt for a 2.0 GHz, 200 mVppd input, 40 to 44 ns into the run (`make
-records`, doc/phases.csv). The phases move at 1.0 GHz and fall in the order i1, i2, i3, i4, each half
+records`, doc/phases.csv, a record of the design before the phase selector, not made again). The
+phases move at 1.0 GHz and fall in the order i1, i2, i3, i4, each half
 an input period after the one before, and out toggles at 0.5 GHz.
 
 ## Mismatch
 
-The mismatch row runs 10 fixed-seed samples at tt, 2.0 GHz and 200 mVppd, and reads 3.9979 to 4.0016
-(CI run). The record of thirty samples at 1.0 and 2.0 GHz (`make mismatch`, doc/mismatch.md) was
+The mismatch row runs 10 fixed-seed samples at tt, 2.0 GHz and 200 mVppd with mc low, and reads
+3.9980 to 4.0017 (CI run). The record of thirty samples at 1.0 and 2.0 GHz (`make mismatch`, doc/mismatch.md) was
 made on the design before the divider's summing pair and has not been made again since.
 
 ## Period jitter
@@ -350,9 +394,13 @@ ngspice devices are silent in transient, so the benches add seeded noise across 
 pairs, across both latches, across the outputs of the input pair and across each 50 ohm source,
 sized from the physical noise densities of those nodes (design/noise.py). A floating source across a
 pair carries a quarter of the two nodes' summed density, because it moves their difference twice
-over. The period jitter that these sources cause is an estimate, not a simulated noise figure: from
-200 mVppd it is 0.30 to 0.57 ps rms over the corners at 1.0 to 2.0 GHz (jitter_ps of the division
-bench, CI run). The noise of the other devices of the chain is not included.
+over. Each source holds a value for 20 ps, so its noise is white to 25 GHz, about five times the
+widest bandwidth of a node it drives, with sigma squared equal to S/(2 x 20 ps). The period jitter
+that these sources cause is an estimate, not a simulated noise figure: from 200 mVppd it is
+0.25 to 0.63 ps rms over the corners at 1.0 to 2.0 GHz with mc low (jitter_ps of the division bench, CI
+run). The noise of the other devices of the chain is not included. With mc high the jitter_ps figure
+holds the branches' own delays as well (1.5 to 8.9 ps, doc/div5.md), since it is taken against five
+input periods.
 
 ## Real-number model
 
@@ -369,12 +417,16 @@ or the supply or bias is missing, and its first edge comes WAKE_DELAY after pd f
 Every parameter comes from block runs that the model bench (`model`, meas/model.py) makes at the
 corner it is called for, through the netlists that signoff hands it. The buffer is run in the whole
 chain at 10 and 400 mVppd at 1.0, 1.5, 2.0 and 2.5 GHz for its gain and its limit. The core with the
-master-slave divider and converter is clocked by the buffer's own limiter, whose gates are driven in
+master-slave divider, the selector held on phase 0 by a kit tie cell in place of the logic, and the
+converter is clocked by the buffer's own limiter, whose gates are driven in
 series with the outputs of the first stage (input pins grounded), and searched for its least dividing
 clock to 7 %. One core run with no clock gives its own frequency, and the wake bench gives the
 wake-up delay. The bench then searches the whole chain on transistors for its least dividing input at
 1.5 GHz to 5 %, runs the model's own search, and prints agree_pct. A search run judges 8 output
-periods after 10 ns, where the division rows judge 48 after 40 ns, so that the bench fits in CI. The
+periods after 25 ns, where the division rows judge 48 after 40 ns, so that the bench fits in CI. Each
+deck holds pd high for its first 5 ns, so the logic starts in reset, and ready releases out 10.7 to
+14.7 ns later. The core runs take the top's wire estimates from the same subcircuit as the top
+(presc_wires). The
 core runs carry the seeded noise of the core and the latches but not that of the input pair and the
 50 ohm sources, which the chain search carries. Where the core does not divide up to the buffer's
 clock limit, the model takes a least clock 7 % above that limit. `model/verilator.py` writes the
@@ -383,35 +435,35 @@ parameters into `prescaler_parameters.svh` and builds the model with its testben
 
 | fin | Gain (pins to core) | Clock limit | Least clock | Model's least input |
 |---|---|---|---|---|
-| 1.0 GHz | 7.80 | 0.829 Vppd | 0.202 Vppd | 27.17 mVppd |
-| 1.5 GHz | 7.15 | 0.828 Vppd | 0.0782 Vppd | 11.32 mVppd |
-| 2.0 GHz | 6.78 | 0.823 Vppd | 0.0696 Vppd | 10.63 mVppd |
-| 2.5 GHz | 5.89 | 0.815 Vppd | 0.252 Vppd | 46.02 mVppd |
+| 1.0 GHz | 7.80 | 0.829 Vppd | 0.216 Vppd | 29.07 mVppd |
+| 1.5 GHz | 7.15 | 0.828 Vppd | 0.0955 Vppd | 13.80 mVppd |
+| 2.0 GHz | 6.78 | 0.823 Vppd | 0.0508 Vppd | 7.76 mVppd |
+| 2.5 GHz | 5.89 | 0.815 Vppd | 0.209 Vppd | 37.74 mVppd |
 
-The core's own frequency is 0.889 GHz (read with the clock at its common mode, where the sensitivity
-window's run with no input reads 0.927 GHz) and the wake-up delay 14.70 ns. The pins see 0.964
-(2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
+The core's own frequency is 0.927 GHz, as in the sensitivity window's run with no input, and the
+wake-up delay 15.27 ns. The pins see 0.964 (2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
 
 The same bench searches the whole chain on transistors at 1.5 GHz to 5 % and compares it with the
 model's own search:
 
 | Figure at 1.5 GHz, tt | Value |
 |---|---|
-| Least dividing input, transistors (whole chain, extracted core) | 13.31 mVppd |
-| Clock at the core at that input, transistors | 0.0921 Vppd |
-| Least dividing input, model | 11.32 mVppd |
-| agree_pct = 100 abs(model / transistors - 1) | 14.91 % (limit 20 %) |
+| Least dividing input, transistors (whole chain, extracted core) | 13.60 mVppd |
+| Clock at the core at that input, transistors | 0.0946 Vppd |
+| Least dividing input, model | 13.80 mVppd |
+| agree_pct = 100 abs(model / transistors - 1) | 1.53 % (limit 20 %) |
 
-At ss_hot and ff_hot the bench reads 8.84 and 6.55 % (`make model-sensitivity`). Against the
-sensitivity window (doc/model_sensitivity.csv) the model lies within 1.7 to 10.5 % at 1.0 GHz, and
-within 7 to 26 % at 1.5 to 2.5 GHz at tt and ss_hot and at 1.5 GHz at ff_hot. At ff_hot it reads 39 %
-under the window at 2.0 GHz and 47 % over it at 2.5 GHz, near the bottom of the window, where the
-window's runs judge 16 periods and carry the noise of the input pair and the 50 ohm sources that the
-model's core runs leave out. Points where the window divides at its bottom of 10 mVppd give no
-agreement. The model's sensitivity is
-27.17 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
+Before the top's wire estimates became one subcircuit, the core runs loaded the drains with 8 fF of
+wire where the chain has 2 fF, the core ran free at 0.889 GHz in them, and agree_pct read 14.91 %.
+Against the sensitivity window at tt (doc/sensitivity.csv, a record of the design before the phase
+selector) the model lies 3.1 % over it at 1.0 GHz, 8.0 % under it at 1.5 GHz and 3.1 % over it at
+2.5 GHz, and at 2.0 GHz the window divides at its bottom of 10 mVppd. The comparison at ss_hot and
+ff_hot (`make model-sensitivity`, doc/model_sensitivity.csv) was made on the design before the phase
+selector and has not been made again; it read 8.84 and 6.55 % at 1.5 GHz then. The model's
+sensitivity is 29.07 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
 
 With the input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the buffer's gain
 falls from 5.9 to 7.8 to 0.16 to 0.18, and the model bench at tt reads 1227, 458, 383 and 1412 mVppd at
-1.0, 1.5, 2.0 and 2.5 GHz (`make model-fault`, doc/model_fault.md). The chain on transistors then does
+1.0, 1.5, 2.0 and 2.5 GHz (`make model-fault`, doc/model_fault.md, a record of the design before the
+phase selector). The chain on transistors then does
 not divide at 1.5 GHz up to 250 mVppd, so the bench has nothing to compare and exits with a failure.

@@ -373,6 +373,12 @@ points in 20 ns). Held for 20 ps, with their sigma halved so that the density st
 takes 7007 points and half the time (27.4 s against 54.7 s for 20 ns at tt). The core bench and the
 model bench's core runs now hold the selection with a kit tie cell in place of the logic.
 
+**CI over its 30 minute aim.** With the selector and the logic in every chain bench, a division run
+costs about 1.75 times what it did before them, even with the noise held for 20 ps, and the model
+bench's searches started only after the division runs. The clean-clone run took 54 min 24 s against 23 min
+32 s before. Cutting the logic's second register bank would save about a fifth of each chain run,
+but each request line would then drive the next-state gates as well as its flip-flop.
+
 **Request margin at the end of the record.** The first request margin failed every run with mc
 high, because a request set in the record's last phase period has its edge beyond the end. Sets in
 the last phase period are not judged.
