@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+import sweeps
 from prescaler import MeasurementError, read_record
 
 FOLDER = re.compile(r"^(?P<corner>.+?)_fin_(?P<fin>[^_]+)(?:_mc_(?P<mc>[^_]+))?_vid_(?P<vid>[^_]+)$")
 PARK_FOLDER = re.compile(r"^(?P<corner>.+?)_fin_(?P<fin>[^_]+)_phase_(?P<phase>[^_]+)_vid_(?P<vid>[^_]+)$")
-FIGURE = re.compile(r"^\s*(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$")
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # the first high pulse after pd falls counts as whole from this fraction of the second one
 FIRST_PULSE_TARGET = 90.0
@@ -130,21 +130,11 @@ def read_figures(folder, names):
     """The named figures that the post script printed into the run's post.log."""
     path = folder / "post.log"
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"cannot read {path}, so the run failed: {error}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match["name"]] = float(match["value"])
-            except ValueError:
-                raise RecordError(f"{path} prints a figure that is not a number: {line.strip()}")
+        figures, reason = sweeps.read_figures(path)
+    except sweeps.SweepError as error:
+        raise RecordError(f"{error}, so the run failed")
     missing = [name for name in names if name not in figures]
     if missing:
-        lines = [line.strip() for line in text.splitlines() if line.strip()]
-        reason = lines[-1] if lines else "it is empty"
         raise RecordError(f"{path} has no {', '.join(missing)}: {reason}")
     return {name: figures[name] for name in names}
 

@@ -121,7 +121,7 @@ def test_park_table_names_a_late_pulse(tmp_path):
     ("rises_after_pd = 0\npd_phase_pct = 10\n", "no out_high_after_ns"),
     ("park: out does not run in the 5 output periods before pd rises\n", "does not run"),
     ("rises_after_pd = none\nout_high_after_ns = 0\npd_phase_pct = 10\n", "not a number"),
-    ("", "it is empty"),
+    ("", "empty post.log"),
 ], ids=["missing figure", "failed run", "garbled", "empty"])
 def test_park_table_fails_on_a_bad_run(tmp_path, log, message):
     park_run(tmp_path, "tt", "0.0", PARKED)
