@@ -144,7 +144,10 @@ period late, and they select the newest line.
 
 During a move the request is two-hot, so flip-flop k still holds 1 when flip-flop k + 1 takes its 1
 at the rising edge of phase k + 1. Both phases are then high for one Tin, and branch k + 1 turns on and
-branch k turns off inside that window, one gate delay after the edge. The block draws 1.25 mA at tt
+branch k turns off inside that window, one gate delay after the edge. The steering switches 183 to
+215 ps after the edge at tt and 197 to 266 ps at ss_cold, and selp - seln stays above 0.27 V through
+the high half of every move at 2.0 GHz at tt, ss_cold and ff_hot (selector's move deck,
+design/phsel.toml, phsel_div, with the selector's 16 um steering devices). The block draws 1.25 mA at tt
 plus its 0.1 mA bias leg, and 0.7 nA at ff_hot with pd high, since every tail hangs on nb_ps.
 
 ### Modulus logic
