@@ -44,10 +44,10 @@ xwires 0 nb_in nb_tw nb_ms nb_ps pdb pd ready ckp ckn i1 i2 i3 i4 mp mn op on se
 + clk low out presc_wires
 
 * seeded noise, sized as in the division bench
-inoise13 i1 i3 dc 0 trrandom(2 20p 0 1.11u 0)
-inoise24 i2 i4 dc 0 trrandom(2 20p 0 1.11u 0)
-inoisemaster mp mn dc 0 trrandom(2 20p 0 0.73u 0)
-inoiseslave op on dc 0 trrandom(2 20p 0 0.73u 0)
+inoise13 i1 i3 dc 0 trrandom(2 40p 0 0.79u 0)
+inoise24 i2 i4 dc 0 trrandom(2 40p 0 0.79u 0)
+inoisemaster mp mn dc 0 trrandom(2 40p 0 0.52u 0)
+inoiseslave op on dc 0 trrandom(2 40p 0 0.52u 0)
 
 .control
 set num_threads=1

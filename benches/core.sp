@@ -20,8 +20,8 @@ vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 * 4kT/R of each 50 ohm, sized as in the division bench
-inoisesourcep sourcep inp dc 0 trrandom(2 20p 0 2.88u 0)
-inoisesourcen sourcen inn dc 0 trrandom(2 20p 0 2.88u 0)
+inoisesourcep sourcep inp dc 0 trrandom(2 40p 0 2.04u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 40p 0 2.04u 0)
 
 * power-down held low through a kit inverter
 vpdin pdin 0 {vdd}
@@ -43,9 +43,9 @@ xwires 0 nb_in nb_tw nb_ms nb_ps pdb pd ready ckp ckn i1 i2 i3 i4 mp mn op on se
 cload out 0 20f
 
 * seeded noise, sized as in the division bench
-inoiseinput xinbuf.firstp xinbuf.firstn dc 0 trrandom(2 20p 0 1.40u 0)
-inoise13 i1 i3 dc 0 trrandom(2 20p 0 1.11u 0)
-inoise24 i2 i4 dc 0 trrandom(2 20p 0 1.11u 0)
+inoiseinput xinbuf.firstp xinbuf.firstn dc 0 trrandom(2 40p 0 0.99u 0)
+inoise13 i1 i3 dc 0 trrandom(2 40p 0 0.79u 0)
+inoise24 i2 i4 dc 0 trrandom(2 40p 0 0.79u 0)
 
 .control
 set num_threads=1

@@ -18,11 +18,11 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
-* 4kT/R of each 50 ohm, 0.144 mV / 50 ohm held for 20 ps (design/noise.py)
+* 4kT/R of each 50 ohm, 0.102 mV / 50 ohm held for 40 ps (design/noise.py)
 * The noise is the Norton current across each resistor, not a voltage in series with it, because
 * every step of a trrandom voltage at the pins restarted ngspice on femtosecond steps (wake, tt).
-inoisesourcep sourcep inp dc 0 trrandom(2 20p 0 2.88u 0)
-inoisesourcen sourcen inn dc 0 trrandom(2 20p 0 2.88u 0)
+inoisesourcep sourcep inp dc 0 trrandom(2 40p 0 2.04u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 40p 0 2.04u 0)
 
 * power-down through a kit inverter, high for the first 5 ns
 * The operating point can leave the logic's registers in any state, so the run starts in reset.
@@ -40,15 +40,15 @@ cload out 0 20f
 * trrandom takes no seed of its own, so every source draws its own values from the run's generator,
 * which the corner header seeds. A source across a pair moves the pair's difference twice over, so
 * each carries a quarter of the two nodes' summed density (design/noise.py).
-* the input pair at balance, 2 x (4kT/RL + 4kT gm) at tt, gives 1.40 uA across the first stage
-inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 20p 0 1.40u 0)
+* the input pair at balance, 2 x (4kT/RL + 4kT gm) at tt, gives 0.99 uA across the first stage
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 40p 0 0.99u 0)
 * across the core's drain pairs
-* 2 x 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/4/(2 x 20 ps)) = 1.11 uA
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 20p 0 1.11u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 20p 0 1.11u 0)
-* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 0.73 uA
-inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 20p 0 0.73u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 20p 0 0.73u 0)
+* 2 x 4kT/Rc plus channel noise at a latched point is about 2e-22 A^2/Hz, so sigma = sqrt(S/4/(2 x 40 ps)) = 0.79 uA
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 40p 0 0.79u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 40p 0 0.79u 0)
+* and across both latches, 2 x 4kT/R of 1.2 kohm plus the cross pair's channel noise gives 0.52 uA
+inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 40p 0 0.52u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 40p 0 0.52u 0)
 
 .control
 set num_threads=1

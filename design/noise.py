@@ -32,9 +32,11 @@ def floating_density(total):
     return total / 4
 
 
-# Each source holds its value for 20 ps, so its noise is white to 25 GHz, about five times the
-# widest bandwidth of a node it drives, and the runs take far fewer steps than with 5 ps.
-STEP = 20e-12
+# Each source holds its value for 40 ps, so its density stays within 1.6 dB of S up to 8 GHz, above
+# the widest bandwidth of a node it drives (about 5 GHz). ngspice restarts at 0.5 ps after every new
+# value, and a 40 ps hold costs 11 steps where two 20 ps holds cost 14. On a node with one pole at
+# 5 GHz the held noise gives 83 % of the rms of white noise (91 % at 2.5 GHz), against 91 % with 20 ps.
+STEP = 40e-12
 
 
 def trrandom_sigma(density, step):

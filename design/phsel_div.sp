@@ -19,8 +19,8 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
-inoisesourcep sourcep inp dc 0 trrandom(2 20p 0 2.88u 0)
-inoisesourcen sourcen inn dc 0 trrandom(2 20p 0 2.88u 0)
+inoisesourcep sourcep inp dc 0 trrandom(2 40p 0 2.04u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 40p 0 2.04u 0)
 
 * power-down through a kit inverter, high for the first 3 ns, because the operating point can
 * leave the pointer in any state
@@ -59,11 +59,11 @@ xnext2 mc lead1 lead2 0 0 vdd vdd next2 sky130_fd_sc_hd__a21o_1
 xnext3 mc lead2 lead3 0 0 vdd vdd next3 sky130_fd_sc_hd__a21o_1
 
 * seeded noise, as in the division bench
-inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 20p 0 1.40u 0)
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 20p 0 1.11u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 20p 0 1.11u 0)
-inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 20p 0 0.73u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 20p 0 0.73u 0)
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 40p 0 0.99u 0)
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 40p 0 0.79u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 40p 0 0.79u 0)
+inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 40p 0 0.52u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 40p 0 0.52u 0)
 
 .control
 set num_threads=1

@@ -21,8 +21,8 @@ vsourcep sourcep 0 dc 0 sin(0 {vid/4} {fin})
 vsourcen sourcen 0 dc 0 sin(0 {-vid/4} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
-inoisesourcep sourcep inp dc 0 trrandom(2 20p 0 2.88u 0)
-inoisesourcen sourcen inn dc 0 trrandom(2 20p 0 2.88u 0)
+inoisesourcep sourcep inp dc 0 trrandom(2 40p 0 2.04u 0)
+inoisesourcen sourcen inn dc 0 trrandom(2 40p 0 2.04u 0)
 
 * power-down held low through a kit inverter
 vpdin pdin 0 {vdd}
@@ -43,11 +43,11 @@ xdut vdd 0 vsel inp inn ibias pd 0 request0 request1 request2 request3 ready clk
 cload out 0 20f
 
 * seeded noise, as in the division bench
-inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 20p 0 1.40u 0)
-inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 20p 0 1.11u 0)
-inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 20p 0 1.11u 0)
-inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 20p 0 0.73u 0)
-inoiseslave xdut.op xdut.on dc 0 trrandom(2 20p 0 0.73u 0)
+inoiseinput xdut.xinbuf.firstp xdut.xinbuf.firstn dc 0 trrandom(2 40p 0 0.99u 0)
+inoise13 xdut.i1 xdut.i3 dc 0 trrandom(2 40p 0 0.79u 0)
+inoise24 xdut.i2 xdut.i4 dc 0 trrandom(2 40p 0 0.79u 0)
+inoisemaster xdut.mp xdut.mn dc 0 trrandom(2 40p 0 0.52u 0)
+inoiseslave xdut.op xdut.on dc 0 trrandom(2 40p 0 0.52u 0)
 
 .control
 set num_threads=1

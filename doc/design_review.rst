@@ -204,7 +204,7 @@ cases so far.
        half-period path that the kit's cells miss at the slow corners.
      - blocks swallow at ss, flow_setup_slow
      - Every register of the logic, and the capture of mc, on the falling edge of out.
-     - The logic's registers are dfrtp_1 clocked by clk, whose rising edge is the edge at which out
+     - The logic's registers are dfrbp_1 clocked by clk, whose rising edge is the edge at which out
        falls, and mc enters the next state there. The division-by-five record (make div5) prints
        the request margin at every corner. flow_setup_slow and flow_hold_slow are not built yet
    * - U3
@@ -279,8 +279,9 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - The request budget left out the selector's delay, so the request path's slack at 2.0 GHz,
        ss_cold, was about zero with falling-edge flip-flops.
      - swallow at 2.0 GHz, ss_cold, at risk
-     - The logic's registers are positive-edge dfrtp_1 clocked by a sharp copy of the converter's
-       first stage, and each request line comes from a register that drives the selector alone.
+     - The logic's registers are positive-edge dfrbp_1 clocked by a sharp copy of the converter's
+       first stage. Each request line is a register's Q, which drives the selector alone, and the
+       next state takes Q_N.
      - request_margin_ps of the division bench with mc high: 736 ps at ss_cold and 2.0 GHz (make
        div5, doc/div5.md), target 150 ps; flow_setup_slow is not built yet
    * - V4

@@ -6,13 +6,14 @@ module presc_dmlogic (
 );
 
     // Registers hold bit 0 inverted, so every one resets to 0 and the reset selects phase 0.
-    logic [3:0] pointer;
+    logic [3:0] request_inverted;
     logic [3:0] selected;
     logic [3:0] newest;
     logic [3:0] following;
+    wire  [3:0] stored;
     logic       single;
 
-    assign selected = pointer ^ 4'b0001;
+    assign selected = ~request_inverted ^ 4'b0001;
 
     always_comb begin
         for (int j = 0; j < 4; j++)
@@ -27,20 +28,13 @@ module presc_dmlogic (
                 following[j] = newest[j] | (mc & newest[(j + 3) % 4]);
     end
 
-    // The request lines come from a second copy of the pointer, so each one drives the selector
-    // alone. rtl/synth.tcl marks both banks keep, because Yosys would otherwise merge them.
-    logic [3:0] request_q;
+    assign stored = following ^ 4'b0001;
 
-    always_ff @(posedge clk or negedge ready) begin
-        if (!ready) begin
-            pointer   <= 4'b0000;
-            request_q <= 4'b0000;
-        end else begin
-            pointer   <= following ^ 4'b0001;
-            request_q <= following ^ 4'b0001;
-        end
+    // Q drives its request line to the selector alone, and Q_N feeds the next state.
+    for (genvar line = 0; line < 4; line++) begin : register
+        sky130_fd_sc_hd__dfrbp_1 flop (
+            .CLK(clk), .D(stored[line]), .RESET_B(ready), .Q(request[line]), .Q_N(request_inverted[line])
+        );
     end
-
-    assign request = request_q;
 
 endmodule

@@ -20,15 +20,9 @@ hierarchy -check -top presc_dmlogic
 yosys proc
 opt_dff
 
-# The request copy and the pointer copy have the same inputs, and opt_merge would fold them into
-# one bank. keep on both banks holds them apart, so the request lines drive the selector alone.
-select -assert-count 2 {t:$adff}
-setattr -set keep 1 {t:$adff}
+# the registers are the RTL's own dfrbp_1 instances, so nothing else may infer one
+select -assert-none {t:$adff} {t:$dff} {t:$dlatch} %u
 synth -top presc_dmlogic -flatten
-
-# registers: positive edge, reset to 0, dfrtp_1 alone
-dfflegalize -cell {$_DFF_PN0_} 01
-dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
@@ -38,8 +32,8 @@ splitnets -ports
 opt_clean -purge
 
 check -assert
-select -assert-count 8 t:sky130_fd_sc_hd__dfrtp_1
-select -assert-none t:*df* t:*dl* %u {t:$*} %u t:sky130_fd_sc_hd__dfrtp_1 %d
+select -assert-count 4 t:sky130_fd_sc_hd__dfrbp_1
+select -assert-none t:*df* t:*dl* %u {t:$*} %u t:sky130_fd_sc_hd__dfrbp_1 %d
 tee -o $out/stat.txt stat -liberty $liberty
 write_json $out/presc_dmlogic.json
 write_verilog -noattr $out/presc_dmlogic.v

@@ -4,7 +4,6 @@ module dmlogic_step_tb;
 
     logic       clk = 1'b0;
     logic       ready;
-    logic [3:0] stored;
     logic       mc = 1'b0;
     logic [3:0] request;
 
@@ -13,6 +12,15 @@ module dmlogic_step_tb;
     task automatic edge_of_clk;
         #1 clk = 1'b1;
         #1 clk = 1'b0;
+    endtask
+
+    // the kit's flip-flops hold their state inside primitives, so a pattern is clocked in through D
+    logic [3:0] pattern;
+
+    task load;
+        force dut.stored = pattern;
+        edge_of_clk();
+        release dut.stored;
     endtask
 
     initial begin
@@ -29,21 +37,20 @@ module dmlogic_step_tb;
         edge_of_clk();
         $display("after_release %b", request);
 
-        // every pattern with mc low and high, both register banks loaded through force
+        // every pattern with mc low and high
         for (int mode = 0; mode < 2; mode++)
             for (int state = 0; state < 16; state++) begin
                 mc = mode[0];
-                stored = state[3:0] ^ 4'b0001;
-                dut.pointer = stored;
-                dut.request_q = stored;
+                pattern = state[3:0] ^ 4'b0001;
+                load();
                 #1;
                 edge_of_clk();
                 $display("step %b %b %b", state[3:0], mc, request);
             end
 
         // reset from a moving pattern acts at once
-        dut.pointer = 4'b0110;
-        dut.request_q = 4'b0110;
+        pattern = 4'b0110;
+        load();
         #1 $display("before_reset %b", request);
         ready = 1'b0;
         #1 $display("reset_async %b", request);

@@ -64,9 +64,11 @@ def test_line_zero_is_inverted_on_the_pins():
 def test_rtl_every_state_and_reset(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     image = tmp_path / "step.vvp"
+    models = KIT / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests" / "dmlogic_step_tb.sv"),
-         str(ROOT / "rtl" / "presc_dmlogic.sv")],
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(image),
+         str(ROOT / "tests" / "dmlogic_step_tb.sv"), str(ROOT / "rtl" / "presc_dmlogic.sv"),
+         str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
         check=True,
     )
     output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
@@ -88,19 +90,20 @@ def test_rtl_every_state_and_reset(tmp_path):
 # typed-out netlist
 
 def registers(text):
+    """Q of every dfrbp_1 by instance, Q_N left out."""
     flops = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[-1] == "sky130_fd_sc_hd__dfrtp_1":
-            flops[words[0]] = words[-2]
+        if words and words[-1] == "sky130_fd_sc_hd__dfrbp_1":
+            flops[words[0]] = words[-3]
     return flops
 
 
 def test_request_lines_come_straight_from_registers(netlist):
     flops = registers(netlist)
-    assert len(flops) == 8
-    assert sorted(flops.values()) == [f"pointer{bit}" for bit in range(4)] + [f"request{bit}" for bit in range(4)]
+    assert sorted(flops.values()) == [f"request{bit}" for bit in range(4)]
     cells = [line.split() for line in netlist.splitlines() if line.startswith("x")]
+    assert not [words[0] for words in cells if words[-1] == "sky130_fd_sc_hd__dfrtp_1"]
     for bit in range(4):
         users = [words[0] for words in cells if f"request{bit}" in words[1:-1]]
         assert users == [name for name, q in flops.items() if q == f"request{bit}"]
@@ -128,7 +131,7 @@ def states_deck(netlist_path, flops):
         "xmc mcin 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1",
         "xdut vdd 0 clk mc ready request0 request1 request2 request3 presc_dmlogic",
     ]
-    # the slave latch of dfrtp_1 holds Q on a_1108_47# and its complement on a_1283_21#
+    # the slave latch of dfrbp_1 holds Q on a_1108_47# and its complement on a_1283_21#
     for name in flops:
         lines.append(f".ic v(xdut.{name}.a_1108_47#)={{q_{name}}} v(xdut.{name}.a_1283_21#)={{vdd - q_{name}}}")
 

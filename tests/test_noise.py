@@ -43,17 +43,17 @@ def test_floating_source_matches_two_node_sources():
 
 
 def test_core_pair_matches_bench():
-    # the benches put 1.11 uA across each core drain pair
+    # the benches put 0.79 uA across each core drain pair
     resistance, transconductance = noise.PAIRS["core drain pair"]
     density = noise.floating_density(noise.pair_density(resistance, transconductance))
-    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 1.11e-6, rel_tol=0.01)
+    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 0.79e-6, rel_tol=0.01)
 
 
 def test_latch_pair_matches_bench():
-    # the benches put 0.73 uA across each latch output pair
+    # the benches put 0.52 uA across each latch output pair
     resistance, transconductance = noise.PAIRS["latch output pair"]
     density = noise.floating_density(noise.pair_density(resistance, transconductance))
-    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 0.73e-6, rel_tol=0.01)
+    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 0.52e-6, rel_tol=0.01)
 
 
 def test_amplifier_pair_counts_both_devices():
@@ -65,10 +65,10 @@ def test_amplifier_pair_counts_both_devices():
 
 
 def test_input_pair_matches_bench():
-    # the benches put 1.40 uA across the outputs of the buffer's first stage
+    # the benches put 0.99 uA across the outputs of the buffer's first stage
     resistance, transconductance = noise.AMPLIFIERS["input pair"]
     density = noise.floating_density(noise.amplifier_density(resistance, transconductance))
-    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 1.40e-6, rel_tol=0.01)
+    assert math.isclose(noise.trrandom_sigma(density, noise.STEP), 0.99e-6, rel_tol=0.01)
 
 
 def test_source_resistor_density():
@@ -78,10 +78,10 @@ def test_source_resistor_density():
 
 
 def test_source_matches_bench():
-    # the benches put 2.88 uA across each 50 ohm source, the Norton form of 0.144 mV in series
+    # the benches put 2.04 uA across each 50 ohm source, the Norton form of 0.102 mV in series
     resistance = noise.SOURCES["50 ohm source"]
     current = noise.trrandom_sigma(noise.resistor_current_density(resistance), noise.STEP)
     voltage = noise.trrandom_sigma(noise.resistor_voltage_density(resistance), noise.STEP)
-    assert math.isclose(current, 2.88e-6, rel_tol=0.01)
-    assert math.isclose(voltage, 0.144e-3, rel_tol=0.01)
+    assert math.isclose(current, 2.04e-6, rel_tol=0.01)
+    assert math.isclose(voltage, 0.102e-3, rel_tol=0.01)
     assert current * resistance == pytest.approx(voltage, rel=1e-9)

@@ -155,7 +155,7 @@ plus its 0.1 mA bias leg, and 0.7 nA at ff_hot with pd high, since every tail ha
 presc_dmlogic is `rtl/presc_dmlogic.sv`. Yosys maps it on sky130_fd_sc_hd with the typical Liberty
 (`make logic`, rtl/synth.tcl), and rtl/spice_netlist.py types the gate netlist out as instances of the
 kit's cells with estimated wire loads, so every chain bench simulates it as the kit's transistors.
-It has 20 cells on 282.8 um2, eight of them sky130_fd_sc_hd__dfrtp_1.
+It has 18 cells on 205.2 um2, four of them sky130_fd_sc_hd__dfrbp_1 that the RTL instantiates.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -167,9 +167,9 @@ It has 20 cells on 282.8 um2, eight of them sky130_fd_sc_hd__dfrtp_1.
 With r the requested lines in true polarity, lead[j] = r[j] and not r[j + 1] marks the newest line.
 If exactly one lead is set, the next request is lead[j] or (mc and lead[j - 1]), so it is two-hot
 during a move and one-hot at rest; any other pattern, and reset, request phase 0 alone. Every state
-therefore leads to a live selection at the next clock. The request lines come from a second bank of
-four registers with the pointer's inputs, so each line drives only its flip-flop in the selector, and
-the path from clk to a request line is one clock-to-output.
+therefore leads to a live selection at the next clock. Each register's Q is a request line and
+drives only its flip-flop in the selector, while its Q_N, buffered inside the cell, feeds the next
+state. The path from clk to a request line is one clock-to-output.
 
 mc taken high at the edge where out falls in one period lengthens the next period to five input
 periods. A swallow counter clocked by the falling edge of out has a whole output period to set mc up.
@@ -184,7 +184,7 @@ L = 0.35 um cuts the inverters in power-down, and out is held low by the gated i
 high.
 
 The logic clock clk is an inverter of 3 / 6 um from the second inverter's output, so it rises where
-out falls, with 20 to 80 % edges of about 0.1 ns into the logic's nine register clocks. An equal
+out falls, with 20 to 80 % edges of about 0.1 ns into the logic's five register clocks. An equal
 inverter and load hang on the first inverter's output, so both stages stay alike. The release
 flip-flop, a sky130_fd_sc_hd__dfrtp_1 with ready on its data and reset inputs, takes ready on a rising
 edge of clk while out is low, so out first rises at the next half period with a whole high pulse. The
@@ -397,8 +397,9 @@ ngspice devices are silent in transient, so the benches add seeded noise across 
 pairs, across both latches, across the outputs of the input pair and across each 50 ohm source,
 sized from the physical noise densities of those nodes (design/noise.py). A floating source across a
 pair carries a quarter of the two nodes' summed density, because it moves their difference twice
-over. Each source holds a value for 20 ps, so its noise is white to 25 GHz, about five times the
-widest bandwidth of a node it drives, with sigma squared equal to S/(2 x 20 ps). The period jitter
+over. Each source holds a value for 40 ps, with sigma squared equal to S/(2 x 40 ps), so its density
+stays within 1.6 dB of S up to 8 GHz, above the widest bandwidth of a node it drives (about 5 GHz). On
+a node with one pole at 5 GHz the held noise gives 83 % of the rms of white noise. The period jitter
 that these sources cause is an estimate, not a simulated noise figure: from 200 mVppd it is
 0.25 to 0.63 ps rms over the corners at 1.0 to 2.0 GHz with mc low (jitter_ps of the division bench, CI
 run). The noise of the other devices of the chain is not included. With mc high the jitter_ps figure

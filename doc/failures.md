@@ -225,6 +225,12 @@ level. div5_tt stays in the pending list, and every period stays within 1 % of f
 variable protects the wire, not the register, so Yosys's opt_merge folded the two identical banks.
 The script now sets keep on the registers after proc and asserts eight dfrtp_1.
 
+**A second bank of registers for the request lines.** Two banks of dfrtp_1, one holding the pointer
+and one driving the request lines, kept each request line on the selector alone, but the logic's 312
+devices took 60 % of the load time of each chain step (20 ns at tt, ngspice run with and without the
+logic). Four dfrbp_1 now do both jobs: Q drives the request line and Q_N, buffered inside the cell,
+feeds the next state. The logic has 224 devices, and a division run at tt took 158 s against 203 s.
+
 **False undriven request.** check -assert reported the request lines as used without a driver,
 because the kit's cells had no port directions. The script reads the Liberty file with
 read_liberty -lib first.
