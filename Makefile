@@ -41,11 +41,19 @@ $(LOGIC_NETLIST): rtl/presc_dmlogic.sv rtl/synth.tcl rtl/spice_netlist.py
 		--out $(LOGIC_NETLIST)
 
 # magic exits 0 after a script error, so the gds is removed first and its absence is the failure
-layout:
+.PHONY: gds
+gds:
 	@mkdir -p build/layout
 	@rm -f build/layout/presc_twdiv.gds
 	$(MAGIC) layout/presc_twdiv.tcl < /dev/null > build/layout/presc_twdiv.log 2>&1
 	@test -s build/layout/presc_twdiv.gds || { tail -n 20 build/layout/presc_twdiv.log; exit 1; }
+
+# The benches simulate Magic's extraction with equal parallel fingers merged (layout/merge.py).
+# signoff extract writes no netlist for a layout that does not match its schematic.
+layout: gds
+	@rm -f build/extracted/presc_twdiv.spice build/extracted/presc_twdiv.merged.spice
+	signoff extract layout/extract.toml presc_twdiv
+	python3 layout/merge.py build/extracted/presc_twdiv.spice --out build/extracted/presc_twdiv.merged.spice
 
 # the drawn core as a picture for the README, outside CI, drawn by the klayout module of $PYTHON_EXE
 picture: layout

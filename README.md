@@ -108,7 +108,7 @@ master-slave divider's outputs.
     make sim                # the chain at tt with mc low and high: division, duty cycle, supply current, request margin
     make test               # unit tests and signoff run on every configuration in signoff/
     make logic              # the modulus logic mapped by Yosys and typed out as SPICE, under build/logic
-    make layout             # the core's GDS from its Magic script, under build/
+    make layout             # the core's GDS from its Magic script, and its extracted netlist, under build/
     make design             # the core's analysis
     make sensitivity        # the sensitivity window, 0.5 to 3.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
     make mismatch           # 30 mismatch samples at 1.0 and 2.0 GHz, tt (doc/mismatch.md)
@@ -135,7 +135,7 @@ the selector and the logic joined the chain took 23 min 32 s.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
+| signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `make layout` also takes the core's extracted netlist from `signoff extract`. |
 | ngspice 45 | every bench, through signoff |
 | Verilator 5.046 | the real-number model, in its unit tests and in the model bench |
 | Python 3.11 with numpy, scipy and pytest | measurement module, model bench, core analysis and unit tests, installed by the Makefile in `.venv` |
@@ -155,7 +155,7 @@ the selector and the logic joined the chain took 23 min 32 s.
 | model/ | the real-number model, its Verilator testbench and the Python wrapper that builds and runs it |
 | design/ | the core's analysis, its device fit decks, the noise sizing of the benches, the phase selector's pattern and move decks, and the configurations of the sensitivity window, the crossed corners and the records |
 | rtl/ | the modulus logic, its Yosys script, the script that types its gate netlist out as SPICE, and its step deck |
-| layout/ | the core's Magic script and its picture script |
+| layout/ | the core's Magic script, the merging of its extracted fingers and its picture script |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | unit tests, cases/ with the model's fixed parameter set and a small Yosys netlist, and faults/ with the planted test bugs |
 | doc/ | datasheet, plots, design review tables, failure notes, and the records |

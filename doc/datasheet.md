@@ -241,6 +241,14 @@ checks the core alone with Magic and KLayout DRC, netgen LVS and Magic's capacit
 runs the core bench on the extracted netlist. Its planted fault lands the gate of T1 on the ring node
 b2 in the layout script, which LVS must catch. The other blocks are not drawn.
 
+Magic extracts each finger as a device of its own, and 22 of the 134 devices are dummies with every
+terminal on one net. `make layout` writes the netlist that the benches simulate from Magic's with
+layout/merge.py, which leaves out the shorted dummies and merges fingers of equal size, terminals,
+areas and perimeters into one device with m (and the kit's mult, which scales its mismatch to the
+merged area). The core then has 18 transistors in place of 96, the sign-off runs check that netlist
+against the schematic and Magic's capacitance, and a division run at tt gave the same ratio, duty
+cycle and idd to within 0.0002, 0.003 percentage points and 0.1 uA, in 109 s against 143 s.
+
 ## Characteristics
 
 Figures of `signoff run signoff/prescaler.toml` in the CI run named in the README (signoff 1.6c,
