@@ -32,45 +32,41 @@ xflop2 vdd vss clockon clockop request2 reference nb_ps q2 qb2 presc_phsel_flop
 xflop3 vdd vss clockmn clockmp request3 reference nb_ps q3 qb3 presc_phsel_flop
 
 * enables, en(j) = q(j) and not q(j+1) and not (q(j+2) and not q(j+3))
+* Branch 0 has a gate of its own, so every branch takes the same kick from its own flip-flop at
+* its own edge, and every flip-flop output drives 12 um of gate.
+xenable0 vdd vss qb0 q1 q2 qb3 middle nb_ps enable0 common presc_phsel_enable
 xenable1 vdd vss qb1 q2 q3 qb0 middle nb_ps enable1 common presc_phsel_enable
 xenable2 vdd vss qb2 q3 q0 qb1 middle nb_ps enable2 common presc_phsel_enable
 xenable3 vdd vss qb3 q0 q1 qb2 middle nb_ps enable3 common presc_phsel_enable
+xshift0 vdd vss enable0 select0 nb_ps presc_phsel_shiftenable
 xshift1 vdd vss enable1 select1 nb_ps presc_phsel_shiftenable
 xshift2 vdd vss enable2 select2 nb_ps presc_phsel_shiftenable
 xshift3 vdd vss enable3 select3 nb_ps presc_phsel_shiftenable
 
-* pass level of branch 0
-* The enable gates return their reference-side current through one 3.5 kohm resistor, so common
-* falls by 0.26 V for each enable that is high and stays low while one enable hands over to the
-* next. With the pass gate on a fixed level halfway between the select levels, the two selects met
-* at that level during a move from branch 1 to 2 or 2 to 3, branch 0 took a third of the tail, and
-* the output fell from 0.44 to 0.05 V within its high half (phsel_div, ss_cold, 2.0 GHz).
-xrcommon vdd common vss sky130_fd_pr__res_high_po_0p69 l=6.3
-* 19 kohm at 20 uA puts pass 0.45 V under vdd with every enable low, 0.1 V above the middle of
-* the select levels, because the tail under the pass device kept only 0.25 V at ss_cold with pass
-* 0.55 V under vdd and branch 0 then carried 7 % less than the others (phsel_div, ss_cold, 2.0 GHz).
-xpasssink pass nb_ps vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xrpass common pass vss sky130_fd_pr__res_high_po_0p35 l=18.13
-xcpass common pass sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* fallback for branch 0
+* The gates return their current through common, which is high only for a pattern that names no
+* single branch, and pass then gives branch 0 the tail. common's load is 1.3 times an enable load,
+* so pass is no higher than the idle selects at ff_hot, where the enable gates' inputs leak (1.10 V
+* against 1.09 to 1.12 V, division bench, mc high, 2.0 GHz).
+xrcommon vdd common vss sky130_fd_pr__res_high_po_0p69 l=8.81
+xshiftpass vdd vss common pass nb_ps presc_phsel_shiftpass
 cwire_common common vss 5f
-cwire_pass pass vss 5f
 
 * selector
-* One tail serves all four branches. Branch 0 passes it unless an enable steals it.
-* 400 uA, 0.52 V a side into 1.3 kohm
+* one 400 uA tail for all four branches, 0.52 V a side into 1.3 kohm
 * The converter's self-biased inputs load each side with about 130 fF, mostly Miller. With 250 uA
 * into 1.53 kohm the converter took 514 to 541 ps from the crossing to out at ss_cold, against
 * 447 to 461 ps now (phsel_div, ss_cold, 2.0 GHz).
 xseltail seltail nb_ps vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* The steering devices are wide, so they steer fully on 0.25 V and their gates can stay low enough
-* for the tail, which keeps about 0.3 V at ss_cold. With 8 um, branch 0 kept only 73 % of the tail
-* against the three idle selects (phsel_div, tt, 2.0 GHz). 32 um in place of 16 um lifts branch 0's
-* swing from 0.421 to 0.426 V at tt and from 0.358 to 0.371 V at ff_hot, where the other branches
-* give 0.39 to 0.44 V (division bench with mc high, 2.0 GHz).
-xpass0 branch0 pass seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-xselect1 branch1 select1 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-xselect2 branch2 select2 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-xselect3 branch3 select3 seltail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+* The steering devices work in saturation. seltail sits at 0.52 V at tt and 0.37 V at ss_cold,
+* 0.28 V under the selected branch there, and the idle gates are 0.4 V above it against 0.8 V for
+* the selected one (division bench, mc high, 2.0 GHz). 16 um keeps the enable loads small.
+xselect0 branch0 select0 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xselect1 branch1 select1 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xselect2 branch2 select2 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xselect3 branch3 select3 seltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* 8 um gives a fallback pattern 95 % of the swing of the others (phsel_static, tt, 2.0 GHz)
+xpass branch0 pass seltail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * the device on the rising side of each phase pulls seln down
 * 8 um lowers the branch's source for the steering devices beneath
 xphase0p seln op branch0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
@@ -106,17 +102,25 @@ xcshift in out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwire_out out vss 5f
 .ends presc_phsel_shift
 
-* the same for an enable, by 0.17 V onto the selector's steering level
+* the same for an enable, by 0.33 V onto the steering level
 .subckt presc_phsel_shiftenable vdd vss in out nb_ps
 xsink out nb_ps vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* 8.4 kohm
-xrshift in out vss sky130_fd_pr__res_high_po_0p35 l=7.43
-* 400 fF against about 35 fF at the select gate, so a step passes 92 % at once and the rest follows
-* in 3.6 ns. With 200 fF, 89 % passed and the output swing after a move was 0.34 V against 0.46 V
-* an output period later (phsel_div, tt, 2.0 GHz).
+* 18.3 kohm
+xrshift in out vss sky130_fd_pr__res_high_po_0p35 l=17.4
+* 810 fF against about 30 fF at the steering gate
 xcshift in out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cwire_out out vss 5f
 .ends presc_phsel_shiftenable
+
+* the same for common, by 0.27 V, so pass comes near the select level in a fallback pattern
+* although common carries 1.3 times the load
+.subckt presc_phsel_shiftpass vdd vss in out nb_ps
+xsink out nb_ps vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 15.1 kohm
+xrshift in out vss sky130_fd_pr__res_high_po_0p35 l=14.2
+xcshift in out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+cwire_out out vss 5f
+.ends presc_phsel_shiftpass
 
 * CML flip-flop on the rising edge of clock
 .subckt presc_phsel_flop vdd vss clock clockb datap datan nb_ps q qb
@@ -164,16 +168,19 @@ cwire_shold shold vss 1f
 * enable gate, single level
 * Any of the three paths steals the tail from the middle device and pulls enable low.
 .subckt presc_phsel_enable vdd vss low next third fourth middle nb_ps enable common
-* 75 uA, with 2 um inputs at 37 uA/um when one takes it all
-xtail tail nb_ps vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlow enable low tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext enable next tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 150 uA
+* The selects of a move are 0.25 V apart 330 ps after the new phase rises at ss_cold, 170 ps before
+* the old phase falls (division bench, mc high, 2.0 GHz).
+xtail tail nb_ps vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* 4 um inputs at 37 uA/um when one takes it all
+xlow enable low tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext enable next tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the series pair is twice as wide to steal as hard as one device
-xthird enable third series vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfourth series fourth tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmiddle common middle tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 6.7 kohm, 0.5 V
-xrenable vdd enable vss sky130_fd_pr__res_high_po_0p69 l=13
+xthird enable third series vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xfourth series fourth tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xmiddle common middle tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3.6 kohm, 0.54 V
+xrenable vdd enable vss sky130_fd_pr__res_high_po_0p69 l=6.52
 cwire_enable enable vss 3f
 cwire_tail tail vss 1f
 cwire_series series vss 1f
