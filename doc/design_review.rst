@@ -240,9 +240,8 @@ cases so far.
        selector conducts branch 0 for any flip-flop pattern that names no single branch.
      - runts printed by the wake bench at every corner and the wake row; the logic's unit tests
        of all 16 pointer states; the selector's pattern deck, which holds each of the 16 flip-flop
-       patterns and finds out live on the named phase (design/phsel.toml, phsel_static, at tt,
-       ss_cold and ff_hot, run with the selector's earlier 16 um steering devices and not run
-       again since they were widened)
+       patterns and finds out live on the named phase (design/phsel.toml, phsel_static, at tt and
+       ss_cold with the present selector; the ff_hot run was made on an earlier one)
 
 Fourth review
 -------------

@@ -133,22 +133,26 @@ any pattern that names no single branch:
 | 0110 | 2 | 1110 | 3 |
 | 0111 | 2 | 1111 | 0 |
 
-Three single-level CML gates form en1 to en3, each with a series pair for its AND term, and their
-outputs are shifted onto the steering level. One 400 uA tail serves all four branches through 32 um
-steering devices: branch 0's device sits on a pass level, and any enable that is high steals the tail
-for its branch. The enable gates return their current through one shared resistor, so the pass level
-falls 0.26 V whenever an enable is high and stays low while one enable hands over to the next. Each
-branch is an 8 um lvt pair on its phase into the shared 1.3 kohm loads selp and seln. Three-hot
-patterns occur in a run of moves at 2.0 GHz, because the old line's flip-flop takes its 0 one output
-period late, and they select the newest line.
+Four single-level CML gates form en0 to en3, each with a series pair for its AND term. Each steers
+150 uA into a 3.6 kohm load, and its output is shifted 0.33 V down onto the steering level by
+18.3 kohm on a 20 uA sink with 810 fF across it. One 400 uA tail serves all four branches through
+16 um lvt steering devices, which work in saturation: seltail sits at 0.52 V at tt and 0.37 V at
+ss_cold, and the idle gates are 0.4 V above it against 0.8 V for the selected one. The gates return
+their current through one shared resistor, common, which is high only for a pattern that names no
+single branch. common is shifted 0.27 V onto pass, which drives an 8 um device on branch 0, so a
+fallback pattern gives 95 % of the swing of the others. Each branch is an 8 um lvt pair on its phase
+into the shared 1.3 kohm loads selp and seln. Three-hot patterns occur in a run of moves at 2.0 GHz,
+because the old line's flip-flop takes its 0 one output period late, and they select the newest line.
 
 During a move the request is two-hot, so flip-flop k still holds 1 when flip-flop k + 1 takes its 1
 at the rising edge of phase k + 1. Both phases are then high for one Tin, and branch k + 1 turns on and
-branch k turns off inside that window, one gate delay after the edge. The steering switches 183 to
-215 ps after the edge at tt and 197 to 266 ps at ss_cold, and selp - seln stays above 0.27 V through
-the high half of every move at 2.0 GHz at tt, ss_cold and ff_hot (selector's move deck,
-design/phsel.toml, phsel_div, with the selector's 16 um steering devices). The block draws 1.25 mA at tt
-plus its 0.1 mA bias leg, and 0.7 nA at ff_hot with pd high, since every tail hangs on nb_ps.
+branch k turns off inside that window. The two selects cross 181 ps after the edge at tt and 203 ps
+at ss_cold, and are 0.25 V apart 298 and 326 ps after it, against a window of 500 ps at 2.0 GHz.
+selp - seln stays at or above 0.31, 0.28 and 0.29 V through the high half of every move at tt,
+ss_cold and ff_hot, and the four branches reach out within 0.25 ps of each other at tt (division
+bench with the selector's nodes saved, mc high, 2.0 GHz). The block draws 1.63 mA at tt, and
+0.82 nA at ff_hot with pd high, since every tail hangs on nb_ps (design/phsel.toml, phsel_static and
+phsel_off).
 
 ### Modulus logic
 

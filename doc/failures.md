@@ -215,9 +215,38 @@ changes were tried, each at tt, ss_cold and ff_hot:
 | 32 um and the pass level 0.05 V higher | 4.9906 to 5.0172 | 4.9772 to 5.0241 | 4.9797 to 5.0176 |
 
 A higher pass level gives branch 0 its full swing but takes it from branches 2 and 3, and the
-periods also move with the transition, not only with the branch, which points at the converter's
-coupling recovering from each move. The design keeps 32 um steering devices and the 0.45 V pass
-level. div5_tt stays in the pending list, and every period stays within 1 % of five input periods.
+periods also move with the transition, not only with the branch.
+
+**Idle steering devices near their threshold.** With the selector's nodes saved (division bench, mc
+high, tt, 2.0 GHz), the selected steering device sat in triode with seltail 0.68 V, so the idle
+selects had a Vgs of 0.38 to 0.43 V and the pass device 0.52 V, near or above the lvt threshold.
+The idle branches carried their own phases into selp and seln, each branch saw a different mix of
+the others, and the branches reached out 225.9 to 231.6 ps after their phase edges. The enables also
+took about 800 ps to settle through 6.7 kohm, longer than the 500 ps window of a move, and branch 0
+took part of the tail in the moves from 1 to 2 and 2 to 3 (selp - seln fell from 0.44 to 0.27 V). The
+steering devices now work in saturation, 16 um wide on a level 0.33 V under each enable, and the
+enable gates steer 150 uA into 3.6 kohm.
+
+**Pass leakage at ff_hot.** With branch 0 steered by pass from common and common's load equal to an
+enable load, the high enable gate lost about 30 of its 150 uA to its own inputs at ff_hot, so pass
+stayed 0.09 V above the idle selects. Branch 0 carried about 4 % of the tail while branch 3 was
+selected, and branch 3 reached out 8 ps late (periods 4.9807 to 5.0141, division bench, mc high,
+ff_hot, 2.0 GHz). A 3.6 kohm enable load and a common load 1.3 times as large gave 4.9929 to 5.0069.
+
+**Branch 0 without an enable gate of its own.** At each branch's own edge its flip-flop lifts the
+low output by about 80 mV, the enable gate's input takes part of the gate current, and the select
+drops 23 to 30 mV. pass came from common and did not dip, so branch 0 reached out 1.3 to 1.9 ps early
+(4.9938 to 5.0056, division bench, mc high, tt, 2.0 GHz). A fourth enable gate with its own steering
+device, with pass kept for the fallback patterns alone, gave 4.9960 to 5.0043.
+
+**Fallback device too small.** With a 4 um pass device the four fallback patterns gave 0.75 to 0.79 V
+of swing against 0.90 V, because the tail left saturation (phsel_static, tt, 2.0 GHz). 8 um gives
+0.87 to 0.88 V.
+
+What is left of the period spread with mc high comes mostly from the master-slave divider, where the
+master lags the slave by Tin plus 0.9 to 1.6 ps and the slave the master by Tin less the same at every
+corner. That alone alternates the periods by 1 to 1.6 ps. At ss_cold branch 0 also reaches out 1.5 to
+1.9 ps early through the converter, although the selector's output is the same for every branch.
 
 ## Modulus logic
 
