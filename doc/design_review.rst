@@ -281,7 +281,7 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - The logic's registers are positive-edge dfrbp_1 clocked by a sharp copy of the converter's
        first stage. Each request line is a register's Q, which drives the selector alone, and the
        next state takes Q_N.
-     - request_margin_ps of the division bench with mc high: 736 ps at ss_cold and 2.0 GHz (make
+     - request_margin_ps of the division bench with mc high: 728 ps at ss_cold and 2.0 GHz (make
        div5, doc/div5.md), target 150 ps; flow_setup_slow is not built yet
    * - V4
      - The release flip-flop takes ready on a rising edge of the first stage, and enable must reach
@@ -289,7 +289,7 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - margin
      - The release flip-flop takes the sharp logic clock.
      - first_pulse_pct of the wake bench at ss_cold, 2.0 and 2.5 GHz (make first-pulse,
-       doc/first_pulse.md): 101.0 and 101.4 % of the second pulse, target at least 90 %
+       doc/first_pulse.md): 100.9 and 101.7 % of the second pulse, target at least 90 %
    * - V5
      - The model bench's clocked core loaded the core's drains with 8 fF of wire where the top has
        2 fF, so the model's window sat lower than the chain's.

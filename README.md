@@ -42,51 +42,51 @@ clone in the run given under Commands. Every bench simulates the extracted trave
 the other blocks as schematic netlists with junction areas and wire estimates, and the modulus logic
 as the kit's cells. The worst value over the corners of each row is given. Ratios differ from the
 modulus by the period jitter that the seeded noise sources of the benches cause, an estimate
-(doc/datasheet.md, Period jitter), and with mc high by the branches' own delays.
+(doc/datasheet.md, Period jitter), and with mc high by the phases' own spacing and delays.
 
 | Row | Limit | Figure | Bench | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 3.99 to 4.01 | 4.0013 | div | tt | extracted core | met |
-| div_1g0 | 3.99 to 4.01 | 4.0020 | div | ss_cold | extracted core | met |
-| div_1g5 | 3.99 to 4.01 | 3.9979 | div | ss_hot | extracted core | met |
-| div_2g0 | 3.99 to 4.01 | 4.0021 | div | ss_cold | extracted core | met |
-| duty | 45 to 55 % | 51.10 % | div | ff_hot | extracted core | met |
-| idd | at most 7.5 mA | 6.41 mA (6.43 mA with mc high, doc/div5.md) | div | tt | extracted core | met |
+| function_tt | 3.99 to 4.01 | 4.0015 | div | tt | extracted core | met |
+| div_1g0 | 3.99 to 4.01 | 3.9989 | div | ff_hot | extracted core | met |
+| div_1g5 | 3.99 to 4.01 | 4.0019 | div | ss_cold | extracted core | met |
+| div_2g0 | 3.99 to 4.01 | 4.0032 | div | ss_hot | extracted core | met |
+| duty | 45 to 55 % | 51.20 % | div | ff_hot | extracted core | met |
+| idd | at most 7.5 mA | 6.76 mA (6.77 mA with mc high, div5_tt run) | div | tt | extracted core | met |
 | ipd | at most 2 uA | 0.192 uA | wake | ff_hot | extracted core | met |
-| wake | at most 50 ns | 17.97 ns | wake | ss_cold | extracted core | met |
-| mismatch | 3.99 to 4.01 | 3.9980 | div, 10 samples | tt | extracted core | met |
-| startup | 3.99 to 4.01 | 4.0019 | power_up | ff_hot | extracted core | met |
-| stability | at least 45 deg | 100.0 deg | stability | ss_cold | extracted core | met |
-| model_agree | at most 20 % | 1.53 % | model | tt | model against extracted core | met |
-| div5_tt | 4.99 to 5.01 | 5.0102 | div | tt | extracted core | missed, in `signoff/pending` after four recorded designs (doc/failures.md) |
+| wake | at most 50 ns | 17.98 ns | wake | ss_cold | extracted core | met |
+| mismatch | 3.99 to 4.01 | 4.0019 | div, 10 samples | tt | extracted core | met |
+| startup | 3.99 to 4.01 | 4.0017 | power_up | ff_hot | extracted core | met |
+| stability | at least 45 deg | 99.9 deg | stability | ss_cold | extracted core | met |
+| model_agree | at most 20 % | 4.83 % | model | tt | model against extracted core | met |
+| div5_tt | 4.99 to 5.01 | 5.0050 | div | tt | extracted core | met |
 | swallow, logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | not measured | | | | not built, pending |
-| div_2g5_slow (stretch) | 3.99 to 4.01 | 3.9966 (ss_hot), 4.0028 (ss_cold) | div | ss_cold, ss_hot | extracted core | met |
+| div_2g5_slow (stretch) | 3.99 to 4.01 | 4.0032 (ss_hot), 4.0020 (ss_cold) | div | ss_cold, ss_hot | extracted core | met |
 | model_sens_1g0 (stretch) | at most 100 mV | 29.07 mV | model | tt | model | met |
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, same run) passes DRC and LVS and reads
-core_div 1.9982 to 2.0017 over the corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01) on its
+core_div 1.9984 to 2.0014 over the corners at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01) on its
 extracted netlist. Its planted ring tap fault is caught by LVS, and it gives SIGNOFF PASS. The chain's
 two planted circuit faults, the exchanged ladder (r = 0.65) and the input coupling capacitors drawn at
-1 x 1 um, both fail function_tt (2.17 and 1.77 at tt, division bench on patched copies). The chain's
-run ends SIGNOFF OPEN: div5_tt is missed, and the swallow bench, the modulus logic's bench, reset
-test, flow and planted fault are not built yet. Each of them stands in `signoff/pending`, which the
+1 x 1 um, both fail function_tt (2.21 and 0.79 at tt, division bench on patched copies). The chain's
+run ends SIGNOFF OPEN: the swallow bench, the modulus logic's bench, reset test, flow and planted
+fault are not built yet. Each of them stands in `signoff/pending`, which the
 run prints, and nothing else fails.
 
 Records outside CI, each named with its make target:
 
 | Record | Figure | Target | Status |
 |---|---|---|---|
-| division by five, 1.0 and 2.0 GHz, every corner (`make div5`, doc/div5.md) | worst period 4.9849 to 5.0254, every period within 1 % of five input periods | 4.99 to 5.01 (the band of div5_tt) | within the band in 5 of 10 runs, missed at 2.0 GHz at four corners and at 1.0 GHz at ss_hot |
-| request margin at ss_cold, 2.0 GHz (same run) | 736 ps | at least 150 ps | met |
-| idd at tt, 2.0 GHz, mc high (same run) | 6.43 mA | at most 7.0 mA | met |
-| idd at tt, 2.0 GHz, mc low (CI run above) | 6.41 mA | at most 7.0 mA | met |
+| division by five, 1.0 and 2.0 GHz, every corner (`make div5`, doc/div5.md) | worst period 4.9946 to 5.0078 | 4.99 to 5.01 (the band of div5_tt) | met in all 10 runs |
+| request margin at ss_cold, 2.0 GHz (same run) | 728 ps | at least 150 ps | met |
+| idd at tt, 2.0 GHz, mc high (same run) | 6.77 mA | at most 7.0 mA | met |
+| idd at tt, 2.0 GHz, mc low (CI run above) | 6.76 mA | at most 7.0 mA | met |
 | park, pd rising at four points of the output period, tt and ss_cold (`make park`, doc/park.md) | no rising edge on out after pd in 8 runs | none | met |
-| first pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (`make first-pulse`, doc/first_pulse.md) | 101.0 and 101.4 % of the second pulse | at least 90 % | met |
-| worst period from 200 mVppd, every corner, mc low (CI run above) | 3.9979 to 4.0028 (div, 1.0 to 2.5 GHz), 3.9983 to 4.0019 (power_up) | 3.995 to 4.005 | met |
-| duty, every corner, mc low (CI run above) | 49.78 to 51.10 % | 47 to 53 % | met |
-| wake, every corner (CI run above) | 13.17 to 17.97 ns | at most 25 ns | met |
+| first pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (`make first-pulse`, doc/first_pulse.md) | 100.9 and 101.7 % of the second pulse | at least 90 % | met |
+| worst period from 200 mVppd, every corner, mc low (CI run above) | 3.9980 to 4.0032 (div, 1.0 to 2.5 GHz), 3.9990 to 4.0017 (power_up) | 3.995 to 4.005 | met |
+| duty, every corner, mc low (CI run above) | 49.80 to 51.20 % | 47 to 53 % | met |
+| wake, every corner (CI run above) | 13.18 to 17.98 ns | at most 25 ns | met |
 | runts after pd falls, every corner (CI run above) | 0 at every corner | 0 | met |
-| headroom of the phase flip-flops' clocked devices at ss_cold (selector deck, design/phsel.toml) | master's track device 0.044 V while the reference side conducts | Vdsat + 50 mV | missed, the flip-flops divide correctly there |
+| headroom of the phase flip-flops' clocked devices at ss_cold (selector deck, design/phsel.toml, on the earlier selector with the same flip-flops) | master's track device 0.044 V while the reference side conducts | Vdsat + 50 mV | missed, the flip-flops divide correctly there |
 | divider's load on a core drain (`make design`) | 14.4 fF at most, ss_hot | at most 15 fF | met, before the selector |
 | core step at 2.5 GHz, heaviest step, ss_hot (`make design`) | 78 ps | at most 160 ps | met, before the selector |
 | critical switching time at ff_cold and ff_hot (`make design`) | 4.76 and 2.67 times the measured clock's ramp | at least 2 | met, before the selector |

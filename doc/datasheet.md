@@ -262,20 +262,20 @@ Min and max are taken over the five corners, and typ is the tt figure.
 
 | Row | Limit | Min | Typ | Max | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 4.0013 | | div | extracted core |
-| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9986 | 3.9989 | 4.0020 | div | extracted core |
-| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9979 | 4.0011 | 4.0018 | div | extracted core |
-| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9984 | 4.0013 | 4.0021 | div | extracted core |
-| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 49.78 % | 50.93 % | 51.10 % | div | extracted core |
-| Supply current at 2.0 GHz, tt, mc low (idd) | at most 7.5 mA | | 6.41 mA | | div | extracted core |
+| Division ratio at 2.0 GHz, tt (function_tt) | 3.99 to 4.01 | | 4.0015 | | div | extracted core |
+| Division ratio at 1.0 GHz (div_1g0) | 3.99 to 4.01 | 3.9989 | 3.9991 | 4.0011 | div | extracted core |
+| Division ratio at 1.5 GHz (div_1g5) | 3.99 to 4.01 | 3.9986 | 3.9986 | 4.0019 | div | extracted core |
+| Division ratio at 2.0 GHz (div_2g0) | 3.99 to 4.01 | 3.9980 | 4.0015 | 4.0032 | div | extracted core |
+| Output duty cycle at 2.0 GHz (duty) | 45 to 55 % | 49.80 % | 51.06 % | 51.20 % | div | extracted core |
+| Supply current at 2.0 GHz, tt, mc low (idd) | at most 7.5 mA | | 6.76 mA | | div | extracted core |
 | Powered-down current at ff_hot (ipd) | at most 2 uA | | | 0.192 uA | wake | extracted core |
-| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 13.17 ns | 15.27 ns | 17.97 ns | wake | extracted core |
-| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9980 | | 4.0017 | div | extracted core |
-| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9983 | 4.0018 | 4.0019 | power_up | extracted core |
-| Phase margin of the self-bias loops (stability) | at least 45 deg | 100.0 deg | 109.3 deg | 114.8 deg | stability | extracted core |
-| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 1.53 % | | model | model, extracted core |
-| Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | 5.0102 (missed) | | div | extracted core |
-| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 3.9966 (ss_hot) | | 4.0028 (ss_cold) | div | extracted core |
+| Wake-up time at 2.0 GHz (wake) | at most 50 ns | 13.18 ns | 15.27 ns | 17.98 ns | wake | extracted core |
+| Division ratio at 2.0 GHz, 10 mismatch samples at tt (mismatch) | 3.99 to 4.01 | 3.9986 | | 4.0019 | div | extracted core |
+| Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9990 | 4.0015 | 4.0017 | power_up | extracted core |
+| Phase margin of the self-bias loops (stability) | at least 45 deg | 99.9 deg | 109.6 deg | 115.0 deg | stability | extracted core |
+| Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 4.83 % | | model | model, extracted core |
+| Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | 5.0050 | | div | extracted core |
+| Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 4.0020 (ss_cold) | | 4.0032 (ss_hot) | div | extracted core |
 | Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 29.07 mV | | model | model |
 | Swallow, modulus logic and flow rows | | | not built | | | |
 
@@ -290,15 +290,15 @@ current are taken over the same periods. The wake-up time runs from the fall of 
 output edge after which every period is four input periods within 5 %. The powered-down current is
 the mean supply current over the 20 ns before pd falls.
 
-The division bench also prints the differential clock at the core, 0.595 to 0.731 Vppd over the
-corners (clock_swing_vppd), the latch clock at 85 % of its half periods, 0.245 Vppd at ff_hot and
+The division bench also prints the differential clock at the core, 0.595 to 0.721 Vppd over the
+corners (clock_swing_vppd), the latch clock at 85 % of its half periods, 0.246 Vppd at ff_hot and
 1.0 GHz to 0.619 Vppd at ss_cold (latch_clock_end_vppd), and the pin swing, 0.193 to 0.197 Vppd
-(input_vppd). The supply current at 2.0 GHz with mc low is 5.70 mA at ss_cold to 7.27 mA at ff_hot,
-and with mc high 6.43 mA at tt (doc/div5.md). The wake bench's first pulse after wake-up is 100.1 to
-101.0 % of the second at 2.0 GHz over the corners (first_pulse_pct).
+(input_vppd). The supply current at 2.0 GHz with mc low is 6.02 mA at ss_cold to 7.63 mA at ff_hot,
+and with mc high 6.77 mA at tt (div5_tt run). The wake bench's first pulse after wake-up is 100.0 to
+100.9 % of the second at 2.0 GHz over the corners (first_pulse_pct).
 
 The core alone (`signoff run signoff/presc_twdiv.toml`, kind analog) passes Magic and KLayout DRC and
-netgen LVS, and its core bench on the extracted netlist reads core_div 1.9982 to 2.0017 over the corners
+netgen LVS, and its core bench on the extracted netlist reads core_div 1.9984 to 2.0014 over the corners
 at 1.0, 1.5 and 2.0 GHz (limit 1.99 to 2.01).
 
 ## Division by five
@@ -309,24 +309,21 @@ periods after 40 ns against five input periods:
 
 | Corner | Worst period at 1.0 GHz | Worst period at 2.0 GHz | Duty at 2.0 GHz | idd at 2.0 GHz | Request margin at 2.0 GHz |
 |---|---|---|---|---|---|
-| tt | 4.9970 | 5.0102 | 59.24 % | 6.430 mA | 1071 ps |
-| ss_cold | 5.0048 | 5.0254 | 55.79 % | 5.708 mA | 736 ps |
-| ss_hot | 4.9895 | 5.0214 | 58.68 % | 5.794 mA | 834 ps |
-| ff_cold | 4.9975 | 5.0062 | 59.48 % | 6.983 mA | 1196 ps |
-| ff_hot | 4.9931 | 4.9849 | 59.67 % | 7.307 mA | 1190 ps |
+| tt | 4.9972 | 5.0050 | 59.00 % | 6.772 mA | 1065 ps |
+| ss_cold | 5.0034 | 5.0078 | 55.16 % | 6.023 mA | 728 ps |
+| ss_hot | 4.9970 | 4.9946 | 58.22 % | 6.109 mA | 822 ps |
+| ff_cold | 4.9973 | 5.0045 | 59.35 % | 7.336 mA | 1192 ps |
+| ff_hot | 4.9967 | 4.9955 | 59.52 % | 7.660 mA | 1187 ps |
 
-Every period lies within 1 % of five input periods, and out never misses or gains an edge. The
-duty cycle is near 60 %, since out is high for three input periods and low for two. The band of
-div5_tt, 4.99 to 5.01, holds at 1.0 GHz at every corner but ss_hot, and at 2.0 GHz at ff_cold. At
-2.0 GHz a period spans 5 ps of the band, and each branch reaches out with its own delay: the idle
-steering devices take a few per cent of the tail from the conducting branch, so the branches give
-slightly different swings, and the converter's self-biased inverters turn a smaller swing into a
-later edge. The selector's own delays agree within 2 ps at tt, while the converter's differ by up to
-5 ps at tt and 17 ps at ss_cold (Design failures, Phase selector). div5_tt reads 5.0102 at tt and
-stands in signoff/pending.
+Every period of the ten runs lies within 4.99 to 5.01 input periods, the band of div5_tt, and out
+never misses or gains an edge. The duty cycle is near 60 %, since out is high for three input periods
+and low for two. The four branches reach out within 0.25 ps of each other at tt. What spread is left
+comes mostly from the master-slave divider, whose master lags the slave by Tin plus 0.9 to 1.6 ps
+and the slave the master by Tin less the same, which alternates the periods by 1 to 1.6 ps, and at
+ss_cold from the converter, through which branch 0 reaches out 1.5 to 1.9 ps early.
 
 The request margin is the least time by which a request line crosses the selector's reference
-before the rising edge of the phase that takes it, over every line that is set. It is 736 ps at
+before the rising edge of the phase that takes it, over every line that is set. It is 728 ps at
 ss_cold and 2.0 GHz against a target of 150 ps. The kit's cell netlists carry no layout parasitics,
 so their clock-to-output in ngspice is about 30 to 40 % shorter than Liberty's, and the margin reads
 high by that much.
@@ -379,8 +376,8 @@ wake bench counts every pulse on out after pd falls that misses 10 % or 90 % of 
 than a quarter of an output period (runts), and reads 0 at every corner (CI run).
 
 The release flip-flop takes ready on the logic clock's rising edge, where out falls, so out's first
-high pulse is as wide as the later ones. At ss_cold the first pulse is 101.0 % of the second at
-2.0 GHz and 101.4 % at 2.5 GHz, with wake-up times of 17.97 and 17.29 ns and no runts (`make
+high pulse is as wide as the later ones. At ss_cold the first pulse is 100.9 % of the second at
+2.0 GHz and 101.7 % at 2.5 GHz, with wake-up times of 17.98 and 17.70 ns and no runts (`make
 first-pulse`, doc/first_pulse.md).
 
 When pd rises, its own inverter closes the output gate 0.12 ns (tt) to 0.21 ns (ss_cold) after pd
@@ -400,7 +397,7 @@ an input period after the one before, and out toggles at 0.5 GHz.
 ## Mismatch
 
 The mismatch row runs 10 fixed-seed samples at tt, 2.0 GHz and 200 mVppd with mc low, and reads
-3.9980 to 4.0017 (CI run). The record of thirty samples at 1.0 and 2.0 GHz (`make mismatch`, doc/mismatch.md) was
+3.9986 to 4.0019 (CI run). The record of thirty samples at 1.0 and 2.0 GHz (`make mismatch`, doc/mismatch.md) was
 made on the design before the divider's summing pair and has not been made again since.
 
 ## Period jitter
@@ -413,7 +410,7 @@ over. Each source holds a value for 40 ps, with sigma squared equal to S/(2 x 40
 stays within 1.6 dB of S up to 8 GHz, above the widest bandwidth of a node it drives (about 5 GHz). On
 a node with one pole at 5 GHz the held noise gives 83 % of the rms of white noise. The period jitter
 that these sources cause is an estimate, not a simulated noise figure: from 200 mVppd it is
-0.25 to 0.63 ps rms over the corners at 1.0 to 2.0 GHz with mc low (jitter_ps of the division bench, CI
+0.27 to 0.53 ps rms over the corners at 1.0 to 2.5 GHz with mc low (jitter_ps of the division bench, CI
 run). The noise of the other devices of the chain is not included. With mc high the jitter_ps figure
 holds the branches' own delays as well (1.5 to 8.9 ps, doc/div5.md), since it is taken against five
 input periods.
@@ -453,21 +450,20 @@ parameters into `prescaler_parameters.svh` and builds the model with its testben
 |---|---|---|---|---|
 | 1.0 GHz | 7.80 | 0.829 Vppd | 0.216 Vppd | 29.07 mVppd |
 | 1.5 GHz | 7.15 | 0.828 Vppd | 0.0955 Vppd | 13.80 mVppd |
-| 2.0 GHz | 6.78 | 0.823 Vppd | 0.0508 Vppd | 7.76 mVppd |
+| 2.0 GHz | 6.78 | 0.823 Vppd | 0.0449 Vppd | 6.85 mVppd |
 | 2.5 GHz | 5.89 | 0.815 Vppd | 0.209 Vppd | 37.74 mVppd |
 
-The core's own frequency is 0.927 GHz, as in the sensitivity window's run with no input, and the
-wake-up delay 15.27 ns. The pins see 0.964 (2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
+The core's own frequency is 0.928 GHz, and the wake-up delay 15.27 ns. The pins see 0.964 (2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
 
 The same bench searches the whole chain on transistors at 1.5 GHz to 5 % and compares it with the
 model's own search:
 
 | Figure at 1.5 GHz, tt | Value |
 |---|---|
-| Least dividing input, transistors (whole chain, extracted core) | 13.60 mVppd |
-| Clock at the core at that input, transistors | 0.0946 Vppd |
+| Least dividing input, transistors (whole chain, extracted core) | 14.50 mVppd |
+| Clock at the core at that input, transistors | 0.1007 Vppd |
 | Least dividing input, model | 13.80 mVppd |
-| agree_pct = 100 abs(model / transistors - 1) | 1.53 % (limit 20 %) |
+| agree_pct = 100 abs(model / transistors - 1) | 4.83 % (limit 20 %) |
 
 Before the top's wire estimates became one subcircuit, the core runs loaded the drains with 8 fF of
 wire where the chain has 2 fF, the core ran free at 0.889 GHz in them, and agree_pct read 14.91 %.

@@ -409,10 +409,21 @@ takes 7007 points and half the time (27.4 s against 54.7 s for 20 ns at tt). The
 model bench's core runs now hold the selection with a kit tie cell in place of the logic.
 
 **CI over its 30 minute aim.** With the selector and the logic in every chain bench, a division run
-costs about 1.75 times what it did before them, even with the noise held for 20 ps, and the model
-bench's searches started only after the division runs. The clean-clone run took 54 min 24 s against 23 min
-32 s before. Cutting the logic's second register bank would save about a fifth of each chain run,
-but each request line would then drive the next-state gates as well as its flip-flop.
+cost about 1.75 times what it did before them, even with the noise held for 20 ps, and the
+clean-clone run took 54 min 24 s. A 20 ns run at tt with and without the logic (ngspice's rusage)
+put 60 % of the load time in the logic, and its time points were set by the noise alone: 0.5, 1, 2,
+4, 5, 5 and 2.5 ps after each new held value. Four changes cut a division run at tt from 199 s to 109 s, each checked
+against the figures of the run before it:
+
+| Change | Effect |
+|---|---|
+| KLU in place of the default solver | the same figures, a few per cent faster |
+| four dfrbp_1 in place of two banks of dfrtp_1 | 224 logic devices in place of 312, 203 s to 158 s |
+| noise held for 40 ps in place of 20 ps | 11 steps in 40 ps in place of 14, 170 s to 143 s |
+| the core's fingers merged (layout/merge.py) | 18 core transistors in place of 96, 143 s to 109 s |
+
+ngspice's device bypass, also tried, cut the time by a fifth but moved jitter_ps from 0.29 to 0.43 ps
+and the ratio from 4.0013 to 4.0022 at tt, so it is not used.
 
 **Request margin at the end of the record.** The first request margin failed every run with mc
 high, because a request set in the record's last phase period has its edge beyond the end. Sets in

@@ -6,9 +6,9 @@ Each run is the wake testbench (benches/wake.sp), with pd high for 60 ns and the
 
 | Corner | fin (GHz) | First pulse (%) | t_wake (ns) | Runts |
 |---|---|---|---|---|
-| ss_cold | 2 | 101.0 | 17.97 | 0 |
-| ss_cold | 2.5 | 101.4 | 17.29 | 0 |
+| ss_cold | 2 | 100.9 | 17.98 | 0 |
+| ss_cold | 2.5 | 101.7 | 17.70 | 0 |
 
 The first pulse is at least 90 % of the second in every run.
 
-Written by meas/records.py first-pulse (`make first-pulse`) from the runs in build/first-pulse of `signoff sim signoff/prescaler.toml wake`, 200 mVppd, netlist presc_twdiv extracted with presc_bias, presc_inbuf, presc_msdiv, presc_phsel, presc_dmlogic and presc_cml2cmos schematic.
+Written by meas/records.py first-pulse (`make first-pulse`) from the runs in build/first-pulse of `signoff sim signoff/prescaler.toml wake`, 200 mVppd, netlist presc_twdiv extracted with presc_twdiv, presc_bias, presc_inbuf, presc_msdiv, presc_phsel, presc_dmlogic and presc_cml2cmos schematic.

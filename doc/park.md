@@ -6,15 +6,15 @@ Each run of the park testbench (benches/park.sp) starts the whole chain with pd 
 
 | Corner | fin (GHz) | Phase | pd at (% of period) | out when pd rises | Rising edges after pd | out high after pd (ns) |
 |---|---|---|---|---|---|---|
-| tt | 2 | 0 | 86.7 | low | 0 | 0.000 |
-| tt | 2 | 0.25 | 11.5 | high | 0 | 0.179 |
-| tt | 2 | 0.5 | 36.7 | high | 0 | 0.179 |
-| tt | 2 | 0.75 | 61.5 | low | 0 | 0.000 |
-| ss_cold | 2 | 0 | 58.1 | low | 0 | 0.000 |
-| ss_cold | 2 | 0.25 | 82.9 | low | 0 | 0.000 |
-| ss_cold | 2 | 0.5 | 8.1 | high | 0 | 0.283 |
-| ss_cold | 2 | 0.75 | 32.9 | high | 0 | 0.282 |
+| tt | 2 | 0 | 36.6 | high | 0 | 0.179 |
+| tt | 2 | 0.25 | 61.4 | low | 0 | 0.000 |
+| tt | 2 | 0.5 | 86.6 | low | 0 | 0.000 |
+| tt | 2 | 0.75 | 11.4 | high | 0 | 0.179 |
+| ss_cold | 2 | 0 | 7.5 | high | 0 | 0.282 |
+| ss_cold | 2 | 0.25 | 32.3 | high | 0 | 0.282 |
+| ss_cold | 2 | 0.5 | 57.5 | low | 0 | 0.000 |
+| ss_cold | 2 | 0.75 | 82.3 | low | 0 | 0.000 |
 
 None of the 8 runs gives a rising edge on out after pd rises.
 
-Written by meas/records.py park (`make park`) from the runs in build/park of `signoff sim design/park.toml park`, 200 mVppd, netlist presc_twdiv extracted with presc_bias, presc_inbuf, presc_msdiv, presc_phsel, presc_dmlogic and presc_cml2cmos schematic.
+Written by meas/records.py park (`make park`) from the runs in build/park of `signoff sim design/park.toml park`, 200 mVppd, netlist presc_twdiv extracted with presc_twdiv, presc_bias, presc_inbuf, presc_msdiv, presc_phsel, presc_dmlogic and presc_cml2cmos schematic.
