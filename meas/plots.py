@@ -18,7 +18,7 @@ DPI = 100
 WINDOW_MVPPD = (10, 400)
 # points that do not divide are drawn on the upper edge, above the highest input searched
 AXIS_MVPPD = (1, 700)
-AXIS_GHZ = (0.4, 3.6)
+AXIS_GHZ = (0.9, 2.6)
 
 
 class RecordError(Exception):

@@ -75,13 +75,15 @@ def read_runs(folder, bench):
 # sensitivity window
 
 WINDOW_CORNERS = ("tt", "ss_hot", "ff_hot")
-WINDOW_FREQUENCIES = tuple(0.5e9 + 0.25e9 * step for step in range(13))
+WINDOW_FREQUENCIES = tuple(1.0e9 + 0.25e9 * step for step in range(7))
 WINDOW_RANGE = (0.01, 0.4)
 WINDOW_RESOLUTION = 0.05
-# A search run judges 16 output periods after 10 ns, where the division rows judge 48 after 40 ns, so
-# that the 39 searches stay affordable. Each period must lie within 0.01 input periods of four, as in
-# the division rows and the model bench.
-WINDOW_SETTLE = 10e-9
+# A search run judges 16 output periods after 25 ns, where the division rows judge 48 after 40 ns, so
+# that the 21 searches stay affordable. Each deck holds pd high for its first 5 ns so that the logic
+# starts in reset, and ready releases out 10.7 to 14.7 ns after pd falls, so the window starts where
+# the model bench's searches do. Each period must lie within 0.01 input periods of four, as in the
+# division rows and the model bench.
+WINDOW_SETTLE = 25e-9
 WINDOW_PERIODS = 16
 WINDOW_TOLERANCE = 0.01
 WINDOW_ROUNDS = 12

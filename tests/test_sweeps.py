@@ -153,7 +153,7 @@ def test_window_record_says_what_was_judged():
     text = sweeps.window_csv(sweeps.window_rows(points, free), "build/sensitivity", "meas/sweeps.py window")
     lines = text.splitlines()
     assert lines[0].startswith("# written by meas/sweeps.py window")
-    assert "16 output periods after 10 ns" in text and "0.01 input periods of four (3.99 to 4.01)" in text
+    assert "16 output periods after 25 ns" in text and "0.01 input periods of four (3.99 to 4.01)" in text
     rows = [line for line in lines if line.startswith("tt,")]
     assert rows[0].startswith("tt,1,divides,")
     assert rows[1].startswith("tt,2.5,none,,")
@@ -161,8 +161,9 @@ def test_window_record_says_what_was_judged():
 
 
 def test_window_frequencies():
-    assert len(sweeps.WINDOW_FREQUENCIES) == 13
-    assert sweeps.WINDOW_FREQUENCIES[0] == 0.5e9 and sweeps.WINDOW_FREQUENCIES[-1] == 3.5e9
+    # the specified range, 1.0 to 2.5 GHz, in steps of 0.25 GHz
+    assert len(sweeps.WINDOW_FREQUENCIES) == 7
+    assert sweeps.WINDOW_FREQUENCIES[0] == 1.0e9 and sweeps.WINDOW_FREQUENCIES[-1] == 2.5e9
 
 
 def test_garbled_figure_fails(tmp_path):

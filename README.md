@@ -110,7 +110,7 @@ master-slave divider's outputs.
     make logic              # the modulus logic mapped by Yosys and typed out as SPICE, under build/logic
     make layout             # the core's GDS from its Magic script, and its extracted netlist, under build/
     make design             # the core's analysis
-    make sensitivity        # the sensitivity window, 0.5 to 3.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
+    make sensitivity        # the sensitivity window, 1.0 to 2.5 GHz at tt, ss_hot and ff_hot (doc/sensitivity.csv)
     make mismatch           # 30 mismatch samples at 1.0 and 2.0 GHz, tt (doc/mismatch.md)
     make crossings          # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
     make model-sensitivity  # the model bench at tt, ss_hot and ff_hot against the window (doc/model_sensitivity.csv)
@@ -123,8 +123,8 @@ master-slave divider's outputs.
     make picture            # the core's layout picture, drawn by the klayout module of $PYTHON_EXE
 
 `make sim` and `make test` set up and run everything on a fresh machine. `make sim` prints the rows
-that signoff sim judges at tt and then a table of every run's figures. signoff sim exits 1 there
-while div5_tt is missed, so make ignores its status, and the table fails where a run gave no figures.
+that signoff sim judges at tt and then a table of every run's figures. signoff sim exits 1 whenever
+a row is missed, so make ignores its status, and the table fails where a run gave no figures.
 The records are made outside CI, each from `signoff sim` runs, and `JOBS=N` sets the runs they start
 at once. `make test` builds the logic, then runs the unit tests beside the sign-off runs, and starts
 the core's configuration once the chain's run has reached its planted faults. `.ci/run` runs `make

@@ -425,6 +425,13 @@ against the figures of the run before it:
 ngspice's device bypass, also tried, cut the time by a fifth but moved jitter_ps from 0.29 to 0.43 ps
 and the ratio from 4.0013 to 4.0022 at tt, so it is not used.
 
+**The sensitivity window judged out before it was released.** The window's runs judged 16 periods
+after 10 ns, as before the logic joined the chain. Each deck now holds pd high for 5 ns and ready
+releases out 10.7 to 14.7 ns after pd falls, so the first judged periods fell in the clamp and the
+window read no division up to 400 mVppd at ff_hot from 0.75 to 3.5 GHz (`make sensitivity`, a
+record not kept). It now judges from
+25 ns, as the model bench's searches do, over the specified 1.0 to 2.5 GHz.
+
 **Request margin at the end of the record.** The first request margin failed every run with mc
 high, because a request set in the record's last phase period has its edge beyond the end. Sets in
 the last phase period are not judged.
