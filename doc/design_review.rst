@@ -296,7 +296,10 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - model_agree margin
      - The top's wire estimates are one subcircuit (presc_wires) that the top and every bench
        that rebuilds part of the chain instantiate.
-     - model_agree at tt: 1.53 % (was 14.91 %), with the core's own frequency at 0.927 GHz in the model bench as in the chain's window
+     - model_agree at tt: 4.83 % (CI run; 14.91 % before the fix), with the core's own frequency at
+       0.928 GHz in the model bench and 0.927 GHz in the chain's window; the model against the
+       window at tt, ss_hot and ff_hot from 1.0 to 2.5 GHz (make model-sensitivity,
+       doc/model_sensitivity.csv): within 0.5 to 6.0 % at 10 of 11 points, 39 % at tt and 2.0 GHz
    * - V6
      - When pd rises, the output gate closes only after ready has fallen and the release flip-flop
        has reset, so out can give one pulse as the macro parks.

@@ -90,11 +90,11 @@ Records outside CI, each named with its make target:
 | divider's load on a core drain (`make design`) | 14.4 fF at most, ss_hot | at most 15 fF | met, before the selector |
 | core step at 2.5 GHz, heaviest step, ss_hot (`make design`) | 78 ps | at most 160 ps | met, before the selector |
 | critical switching time at ff_cold and ff_hot (`make design`) | 4.76 and 2.67 times the measured clock's ramp | at least 2 | met, before the selector |
-| core's own frequency at ss_hot (`make sensitivity`) | 0.765 GHz (0.927 at tt, 1.116 at ff_hot) | at least 0.85 GHz | missed, three attempts in doc/failures.md, before the selector |
-| least dividing input, 1.0 to 2.5 GHz (`make sensitivity`, doc/sensitivity.csv) | 10 or less to 75.2 mVppd at 20 of 21 points, 109.4 mVppd at ss_hot and 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, three attempts in doc/failures.md, before the selector |
-| least dividing input at 2.0 GHz (same run) | 10 or less (tt), 37.7 (ss_hot), 20.0 mVppd (ff_hot) | at most 50 mVppd | met, before the selector |
+| core's own frequency at ss_hot (`make sensitivity`) | 0.765 GHz (0.927 at tt, 1.116 at ff_hot) | at least 0.85 GHz | missed, three attempts in doc/failures.md |
+| least dividing input, 1.0 to 2.5 GHz (`make sensitivity`, doc/sensitivity.csv) | 10 or less to 75.2 mVppd at 20 of 21 points, 106.2 mVppd at ss_hot and 2.5 GHz | at most 100 mVppd | missed at ss_hot, 2.5 GHz, three attempts in doc/failures.md |
+| least dividing input at 2.0 GHz (same run) | 11.2 (tt), 39.9 (ss_hot), 18.9 mVppd (ff_hot) | at most 50 mVppd | met |
 | crossed corners (`make crossings`, doc/crossings.md) | ratio 3.9978 to 4.0017, phase margin at least 101.8 deg, no runts | | every case divides, before the selector |
-| model against the sensitivity window at tt (model bench of the CI run above against doc/sensitivity.csv) | 29.07, 13.80, 7.76 and 37.74 mVppd at 1.0, 1.5, 2.0 and 2.5 GHz, within 3.1 to 8.0 % of the window where it has a figure | | recorded at tt; at ss_hot and ff_hot (`make model-sensitivity`, doc/model_sensitivity.csv) not made again, a record of the design before the selector |
+| model against the sensitivity window at tt, ss_hot and ff_hot, 1.0 to 2.5 GHz (`make model-sensitivity`, doc/model_sensitivity.csv) | within 0.5 to 6.0 % of the window at 10 of 11 points where the window has a figure, 39.0 % at tt and 2.0 GHz (6.85 against 11.22 mVppd) | | recorded |
 | model bench with the coupling capacitors at 1 x 1 um (`make model-fault`, doc/model_fault.md) | model sensitivity from 27.2 to 1227 mVppd at 1.0 GHz, 11.3 to 458 at 1.5 GHz, 10.6 to 383 at 2.0 GHz (tt) | | recorded before the selector |
 | mismatch, 30 samples at tt (`make mismatch`, doc/mismatch.md) | ratio worst 3.9980 at 1.0 GHz, 4.0044 at 2.0 GHz | | made on the design before the summing pair, not made again |
 

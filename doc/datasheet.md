@@ -334,33 +334,26 @@ high by that much.
 
 The least dividing input is the smallest EMF from which every judged output period holds four input
 periods within 0.01 of an input period. The points are the transistor window of `make sensitivity`
-(doc/sensitivity.csv), made on the design before the phase selector and not made again: a bisection of vid from 10 to 400 mVppd to 5 % at each frequency from 0.5 to
-3.5 GHz in 0.25 GHz steps, each run judging 16 output periods after 10 ns. A point marked at 10 mVppd
-divides at the bottom of the range, and a point marked at 400 mVppd does not divide there. The dashed
-lines are the model of `make model-sensitivity` (doc/model_sensitivity.csv), over the 1.0 to 2.5 GHz
-of its parameters, and the dotted lines mark twice each corner's own core frequency, where the
-window is deepest.
+(doc/sensitivity.csv): a bisection of vid from 10 to 400 mVppd to 5 % at each frequency from 1.0 to
+2.5 GHz in 0.25 GHz steps, each run judging 16 output periods after 25 ns. A point marked at 10 mVppd
+divides at the bottom of the range. The dashed lines are the model of `make model-sensitivity`
+(doc/model_sensitivity.csv), and the dotted lines mark twice each corner's own core frequency, where
+the window is deepest.
 
 | fin | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| 0.5 GHz | 51.7 | 47.4 | 137.7 |
-| 0.75 GHz | 35.5 | 37.7 | 100.3 |
-| 1.0 GHz | 28.2 | 27.4 | 75.2 |
-| 1.25 GHz | 25.2 | 20.0 | 61.5 |
-| 1.5 GHz | 15.0 | under 10 | 48.8 |
-| 1.75 GHz | under 10 | 18.3 | 33.6 |
-| 2.0 GHz | under 10 | 37.7 | 20.0 |
-| 2.25 GHz | 21.8 | 71.0 | under 10 |
-| 2.5 GHz | 36.6 | 109.4 | 23.7 |
-| 2.75 GHz | 58.0 | 173.4 | 51.7 |
-| 3.0 GHz | 84.4 | none up to 400 | 84.4 |
-| 3.25 GHz | 122.7 | none up to 400 | 133.8 |
-| 3.5 GHz | 194.6 | none up to 400 | 212.2 |
+| 1.0 GHz | 27.4 | 26.6 | 75.2 |
+| 1.25 GHz | 21.8 | 15.9 | 61.5 |
+| 1.5 GHz | 14.5 | under 10 | 48.8 |
+| 1.75 GHz | under 10 | 20.6 | 35.5 |
+| 2.0 GHz | 11.2 | 39.9 | 18.9 |
+| 2.25 GHz | 20.0 | 67.0 | under 10 |
+| 2.5 GHz | 36.6 | 106.2 | 24.4 |
 | Core's own frequency | 0.927 GHz | 0.765 GHz | 1.116 GHz |
 
 All inputs are in mVppd. The core's own frequency is read with no input (vid = 0), where out runs at
 half of it. From 1.0 to 2.5 GHz every point needs at most 100 mVppd except ss_hot at 2.5 GHz
-(109.4 mVppd), and 2.0 GHz needs at most 37.7 mVppd at every corner. The window's lower edge is held
+(106.2 mVppd), and 2.0 GHz needs at most 39.9 mVppd at every corner. The window's lower edge is held
 by the limiting buffer's sharp clock, since the core holds its state statically while the clock
 switches faster than its critical switching time.
 
@@ -467,12 +460,12 @@ model's own search:
 
 Before the top's wire estimates became one subcircuit, the core runs loaded the drains with 8 fF of
 wire where the chain has 2 fF, the core ran free at 0.889 GHz in them, and agree_pct read 14.91 %.
-Against the sensitivity window at tt (doc/sensitivity.csv, a record of the design before the phase
-selector) the model lies 3.1 % over it at 1.0 GHz, 8.0 % under it at 1.5 GHz and 3.1 % over it at
-2.5 GHz, and at 2.0 GHz the window divides at its bottom of 10 mVppd. The comparison at ss_hot and
-ff_hot (`make model-sensitivity`, doc/model_sensitivity.csv) was made on the design before the phase
-selector and has not been made again; it read 8.84 and 6.55 % at 1.5 GHz then. The model's
-sensitivity is 29.07 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
+Against the sensitivity window (`make model-sensitivity`, doc/model_sensitivity.csv, the model bench
+at tt, ss_hot and ff_hot) the model lies within 0.5 to 6.0 % of the window at 10 of the 11 points
+where the window has a figure. At tt and 2.0 GHz it reads 6.85 mVppd against 11.22, 39 % under the
+window, near the bottom of the core's window, where the least clock changes fastest with frequency.
+At ss_hot and 1.5 GHz the window divides at its bottom of 10 mVppd. The model's sensitivity is
+29.07 mVppd at 1.0 GHz against the stretch target of 100 mVppd.
 
 With the input coupling capacitors drawn at 1 x 1 um in place of 12.25 x 12.25 um, the buffer's gain
 falls from 5.9 to 7.8 to 0.16 to 0.18, and the model bench at tt reads 1227, 458, 383 and 1412 mVppd at

@@ -335,7 +335,8 @@ missed. Best figure: 0.765 GHz (drawn design).
 2.0 GHz. With the 62 fF summing capacitors the chain did not divide at ss_hot and 2.5 GHz from any
 input up to 200 mVppd (5.9153). The sensitivity window of the present design (`make sensitivity`,
 doc/sensitivity.csv) meets the target at 20 of the 21 points and at 2.0 GHz at all three corners,
-and misses it at ss_hot and 2.5 GHz, where the least dividing input is 109.4 mVppd. Three attempts,
+and misses it at ss_hot and 2.5 GHz, where the least dividing input is 106.2 mVppd (109.4 mVppd
+before the phase selector). Three attempts,
 each with the division bench at ss_hot, 2.5 GHz and 100 mVppd on the extracted core:
 
 | Attempt | Ratio |
@@ -345,7 +346,7 @@ each with the division bench at ss_hot, 2.5 GHz and 100 mVppd on the extracted c
 | the same with the capacitors beside the core's drains (2 fF of top wire on i1 to i4) | 4.9237 |
 
 The point lies 1.6 times above the core's band centre at ss_hot (twice 0.765 GHz), which the core's
-own frequency sets (see above). Best figure: 109.4 mVppd (drawn design, sensitivity window).
+own frequency sets (see above). Best figure: 106.2 mVppd (drawn design, sensitivity window).
 
 ## Benches
 
