@@ -424,8 +424,8 @@ against the figures of the run before it:
 | the core's fingers merged (layout/merge.py) | 18 core transistors in place of 96, 143 s to 109 s |
 
 ngspice's device bypass, also tried, cut the time by a fifth but moved jitter_ps from 0.29 to 0.43 ps
-and the ratio from 4.0013 to 4.0022 at tt, so it is not used. The clean-clone run now takes 18 min
-4 s.
+and the ratio from 4.0013 to 4.0022 at tt, so it is not used. The clean-clone run now takes 18 to
+19 min.
 
 **The sensitivity window judged out before it was released.** The window's runs judged 16 periods
 after 10 ns, as before the logic joined the chain. Each deck now holds pd high for 5 ns and ready
