@@ -48,6 +48,7 @@ xshift3 vdd vss enable3 select3 nb_ps presc_phsel_shiftenable
 * single branch, and pass then gives branch 0 the tail. common's load is 1.3 times an enable load,
 * so pass is no higher than the idle selects at ff_hot, where the enable gates' inputs leak (1.10 V
 * against 1.09 to 1.12 V, division bench, mc high, 2.0 GHz).
+* 4.67 kohm
 xrcommon vdd common vss sky130_fd_pr__res_high_po_0p69 l=8.81
 xshiftpass vdd vss common pass nb_ps presc_phsel_shiftpass
 cwire_common common vss 5f
@@ -118,6 +119,7 @@ cwire_out out vss 5f
 xsink out nb_ps vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * 15.1 kohm
 xrshift in out vss sky130_fd_pr__res_high_po_0p35 l=14.2
+* 810 fF against about 15 fF at the pass gate, as for the enables
 xcshift in out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cwire_out out vss 5f
 .ends presc_phsel_shiftpass

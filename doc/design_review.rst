@@ -241,7 +241,9 @@ cases so far.
      - runts printed by the wake bench at every corner and the wake row; the logic's unit tests
        of all 16 pointer states; the selector's pattern deck, which holds each of the 16 flip-flop
        patterns and finds out live on the named phase (design/phsel.toml, phsel_static, at tt and
-       ss_cold with the present selector; the ff_hot run was made on an earlier one)
+       ss_cold with the present selector; the ff_hot run was made on an earlier one); the wake
+       bench with mc high at tt and ss_cold, 2.0 GHz, where out gives no runt and never stops
+       (datasheet, Division by five)
 
 Fourth review
 -------------

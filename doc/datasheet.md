@@ -188,7 +188,7 @@ L = 0.35 um cuts the inverters in power-down, and out is held low by the gated i
 high.
 
 The logic clock clk is an inverter of 3 / 6 um from the second inverter's output, so it rises where
-out falls, with 20 to 80 % edges of about 0.1 ns into the logic's five register clocks. An equal
+out falls, with 20 to 80 % edges of 47 ps at tt into the logic's five register clocks. An equal
 inverter and load hang on the first inverter's output, so both stages stay alike. The release
 flip-flop, a sky130_fd_sc_hd__dfrtp_1 with ready on its data and reset inputs, takes ready on a rising
 edge of clk while out is low, so out first rises at the next half period with a whole high pulse. The
@@ -321,6 +321,15 @@ and low for two. The four branches reach out within 0.25 ps of each other at tt.
 comes mostly from the master-slave divider, whose master lags the slave by Tin plus 0.9 to 1.6 ps
 and the slave the master by Tin less the same, which alternates the periods by 1 to 1.6 ps, and at
 ss_cold from the converter, through which branch 0 reaches out 1.5 to 1.9 ps early.
+
+At tt and 2.0 GHz the logic clock rises in 47 ps (20 to 80 %), each request line changes 239 to
+260 ps after it and at most once an output period, and selp - seln stays at or above 0.31 V through
+the high half of every period, so one branch conducts through every move (division bench with mc
+high and the selector's nodes saved). With mc high through a wake-up (`signoff sim
+signoff/prescaler.toml wake --at mc=1`, 2.0 GHz), out stays low until its first edge 15.3 ns (tt) and
+18.0 ns (ss_cold) after pd falls, gives no runt (the least high pulse is 1.47 and 1.37 ns), and
+never stops. Its first period is 5.032 (tt) and 5.098 (ss_cold) input periods, and every period from
+the second at tt and the fourth at ss_cold lies within 4.99 to 5.01.
 
 The request margin is the least time by which a request line crosses the selector's reference
 before the rising edge of the phase that takes it, over every line that is set. It is 728 ps at

@@ -427,6 +427,12 @@ ngspice's device bypass, also tried, cut the time by a fifth but moved jitter_ps
 and the ratio from 4.0013 to 4.0022 at tt, so it is not used. The clean-clone run now takes 18 to
 19 min.
 
+**A planted layout fault that the build refused.** With `make layout` taking the core's netlist from
+`signoff extract`, the planted ring tap fault of the core's configuration failed in its build,
+because signoff extract writes no netlist for a layout that does not match its schematic, and a
+failed build is no catch. The fault now builds the GDS alone (`make gds`), and LVS catches it as
+before.
+
 **The sensitivity window judged out before it was released.** The window's runs judged 16 periods
 after 10 ns, as before the logic joined the chain. Each deck now holds pd high for 5 ns and ready
 releases out 10.7 to 14.7 ns after pd falls, so the first judged periods fell in the clamp and the
