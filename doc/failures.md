@@ -425,7 +425,7 @@ against the figures of the run before it:
 
 ngspice's device bypass, also tried, cut the time by a fifth but moved jitter_ps from 0.29 to 0.43 ps
 and the ratio from 4.0013 to 4.0022 at tt, so it is not used. The clean-clone run now takes 18 to
-19 min.
+23 min.
 
 **A planted layout fault that the build refused.** With `make layout` taking the core's netlist from
 `signoff extract`, the planted ring tap fault of the core's configuration failed in its build,
