@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -52,6 +53,7 @@ CORE_POINTS = 2
 CORE_BOTTOM = 0.004
 MODEL_RANGE = (1e-4, 2.0)
 MODEL_RESOLUTION = 0.005
+PARAMETER_SET = "model_parameters.json"
 
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -472,6 +474,12 @@ def model_parameters(results):
     }
 
 
+def write_set(parameters, path):
+    """The parameter set as JSON in the run's folder, from which model/defaults.py types out the
+    module's defaults."""
+    Path(path).write_text(json.dumps(parameters, indent=2) + "\n")
+
+
 def edges_divide(rises, fin, settle):
     rises = np.asarray(rises)
     rises = rises[rises >= settle][:SEARCH_PERIODS + 1]
@@ -563,6 +571,7 @@ def main(argv=None):
         Runs(max(1, arguments.jobs)).drain(owners)
 
         parameters = model_parameters(results)
+        write_set(parameters, environment["dir"] / PARAMETER_SET)
         binary = verilator.build(parameters, environment["dir"] / "verilator")
         model = {}
         for fin in FREQUENCIES:
@@ -570,12 +579,22 @@ def main(argv=None):
             model[fin] = model_search(verilator.simulate, binary, fin, fraction, parameters["wake_delay_s"])
         report(results, model)
 
+        # The module as shipped, with no parameter given, through the same pins and search. Its search
+        # judges from the chip's wake-up delay, which the module's own must not exceed.
+        shipped = verilator.build(None, environment["dir"] / "verilator_defaults")
+        fraction = results["buffer"][COMPARISON_FREQUENCY]["input_fraction"]
+        defaults, _ = model_search(verilator.simulate, shipped, COMPARISON_FREQUENCY, fraction,
+                                   parameters["wake_delay_s"])
+        if defaults != math.inf:
+            print(f"defaults_sens_{label(COMPARISON_FREQUENCY)}_mv = {defaults * 1e3:.3f}")
+
         chain = results["chain"][COMPARISON_FREQUENCY]
         transistor = (chain["least_vid"], chain["at_bottom"])
         if not chain["at_bottom"] and chain["least_vid"] != math.inf:
             print(f"transistor_sens_{label(COMPARISON_FREQUENCY)}_mv = {chain['least_vid'] * 1e3:.3f}")
             print(f"transistor_clock_{label(COMPARISON_FREQUENCY)}_vppd = {chain['clock_vppd']:.5f}")
         print(f"agree_pct = {agreement(model[COMPARISON_FREQUENCY][0], transistor):.2f}")
+        print(f"defaults_agree_pct = {agreement(defaults, transistor):.2f}")
     except (RunError, waveforms.MeasurementError, ValueError, RuntimeError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

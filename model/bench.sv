@@ -4,9 +4,6 @@ module prescaler_bench;
     timeunit 1s;
     timeprecision 1fs;
 
-    // POINTS, FREQUENCY, INPUT_GAIN, CLOCK_LIMIT, LEAST_CLOCK, FREE_FREQUENCY and WAKE_DELAY
-    `include "prescaler_parameters.svh"
-
     localparam real PI = 3.141592653589793;
 
     real fin;
@@ -23,6 +20,13 @@ module prescaler_bench;
     logic pd;
     logic out;
 
+`ifdef MODEL_DEFAULTS
+    // the module as shipped, with its own parameter defaults
+    prescaler macro (
+`else
+    // POINTS, FREQUENCY, INPUT_GAIN, CLOCK_LIMIT, LEAST_CLOCK, FREE_FREQUENCY and WAKE_DELAY
+    `include "prescaler_parameters.svh"
+
     prescaler #(
         .POINTS(POINTS),
         .FREQUENCY(FREQUENCY),
@@ -32,6 +36,7 @@ module prescaler_bench;
         .FREE_FREQUENCY(FREE_FREQUENCY),
         .WAKE_DELAY(WAKE_DELAY)
     ) macro (
+`endif
         .vdd(vdd),
         .vss(vss),
         .ibias(ibias),

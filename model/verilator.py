@@ -33,7 +33,8 @@ def positive(key, value):
     return number
 
 
-def write_parameters(parameters, path):
+def declarations(parameters):
+    """The SystemVerilog values of a parameter set, by parameter name, POINTS first."""
     missing = [key for key in (*TABLES, WAKE_DELAY) if key not in parameters]
     if missing:
         raise ValueError(f"the model parameters lack {', '.join(missing)}")
@@ -56,22 +57,38 @@ def write_parameters(parameters, path):
         raise ValueError(f"frequency_hz does not ascend: {frequencies}")
     wake_delay = positive(WAKE_DELAY, parameters[WAKE_DELAY])
 
-    lines = [f"localparam int POINTS = {points};"]
+    values = {"POINTS": str(points)}
     for key, name in TABLES.items():
-        values = ", ".join(repr(value) for value in tables[key])
-        lines.append(f"localparam real {name} [POINTS] = '{{{values}}};")
-    lines.append(f"localparam real WAKE_DELAY = {wake_delay!r};")
+        values[name] = "'{" + ", ".join(repr(value) for value in tables[key]) + "}"
+    values["WAKE_DELAY"] = repr(wake_delay)
+    return values
+
+
+def write_parameters(parameters, path):
+    lines = []
+    for name, value in declarations(parameters).items():
+        if name == "POINTS":
+            lines.append(f"localparam int POINTS = {value};")
+        elif name == "WAKE_DELAY":
+            lines.append(f"localparam real WAKE_DELAY = {value};")
+        else:
+            lines.append(f"localparam real {name} [POINTS] = {value};")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def build(parameters, folder):
+    """The model's testbench, with the parameter set given, or with None the module's own defaults."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    write_parameters(parameters, folder / INCLUDE)
+    if parameters is None:
+        options = ["+define+MODEL_DEFAULTS"]
+    else:
+        write_parameters(parameters, folder / INCLUDE)
+        options = [f"-I{folder}"]
     objects = folder / "obj"
     binary = objects / BENCH
     command = [VERILATOR, "--binary", "--timing", "-Wall", "-j", "1",
-               "--top-module", BENCH, f"-I{folder}", "--Mdir", str(objects), "-o", BENCH,
+               "--top-module", BENCH, *options, "--Mdir", str(objects), "-o", BENCH,
                *(str(source) for source in SOURCES)]
     log = folder / "verilator.log"
     with open(log, "w") as stream:
