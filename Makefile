@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sim test unit signoff design layout picture sensitivity mismatch crossings records plots \
-	model-sensitivity model-fault clean
+	model-sensitivity model-fault model-defaults clean
 
 all: test
 
@@ -146,6 +146,12 @@ model-fault: $(PYTHON)
 	-cd $(FAULT_COPY) && signoff sim signoff/prescaler.toml model --corner tt --out $(CURDIR)/build/model-fault
 	$(PYTHON) meas/sweeps.py fault build/model-sensitivity build/model-fault > build/model_fault.md
 	mv build/model_fault.md doc/model_fault.md
+
+# The model's parameter defaults, typed out from the parameter set that the model bench wrote at tt in
+# the last make test. RUN names another run's folder.
+RUN ?= build/signoff/prescaler
+model-defaults:
+	python3 model/defaults.py $(RUN)
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -309,3 +309,24 @@ Nothing was simulated for it, and V4 was then measured in the wake records.
      - pd closes the output gate through its own inverter, beside enable.
      - the park record at tt and ss_cold, pd rising at four points of the output period (make park,
        doc/park.md): no rising edge on out after pd at any of the eight points
+
+Found in the built design
+-------------------------
+
+Faults found in the landed design after the four reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The model's defaults were the unit tests' synthetic set; as shipped it divided at 1.5 GHz
+       from 3.87 mVppd against 14.50 on transistors.
+     - model agreement
+     - Defaults typed out from the model bench's tt set.
+     - model_defaults_agree

@@ -1,11 +1,14 @@
+// The defaults from POINTS to WAKE_DELAY are the model bench's parameter set at tt, typed out to six
+// significant digits by model/defaults.py. Other corners take the parameters that the model bench
+// makes there.
 module prescaler #(
     parameter int POINTS = 4,
-    parameter real FREQUENCY [POINTS] = '{1.0e9, 1.5e9, 2.0e9, 2.5e9},
-    parameter real INPUT_GAIN [POINTS] = '{8.0, 8.0, 6.5, 5.0},
-    parameter real CLOCK_LIMIT [POINTS] = '{0.70, 0.68, 0.64, 0.60},
-    parameter real LEAST_CLOCK [POINTS] = '{0.15, 0.03, 0.20, 0.45},
-    parameter real FREE_FREQUENCY [POINTS] = '{0.74e9, 0.74e9, 0.74e9, 0.74e9},
-    parameter real WAKE_DELAY = 7.0e-9,
+    parameter real FREQUENCY [POINTS] = '{1e+09, 1.5e+09, 2e+09, 2.5e+09},
+    parameter real INPUT_GAIN [POINTS] = '{7.79796, 7.15208, 6.78196, 5.89216},
+    parameter real CLOCK_LIMIT [POINTS] = '{0.829107, 0.828206, 0.823433, 0.815398},
+    parameter real LEAST_CLOCK [POINTS] = '{0.215544, 0.0954993, 0.0448527, 0.208539},
+    parameter real FREE_FREQUENCY [POINTS] = '{9.27775e+08, 9.27775e+08, 9.27775e+08, 9.27775e+08},
+    parameter real WAKE_DELAY = 1.527e-08,
     parameter real MINIMUM_SUPPLY = 1.5,
     parameter real MINIMUM_BIAS = 50.0e-6
 ) (

@@ -33,8 +33,9 @@ def positive(key, value):
     return number
 
 
-def declarations(parameters):
-    """The SystemVerilog values of a parameter set, by parameter name, POINTS first."""
+def declarations(parameters, digits=None):
+    """The SystemVerilog values of a parameter set, by parameter name, POINTS first, each in full or
+    to the significant digits given."""
     missing = [key for key in (*TABLES, WAKE_DELAY) if key not in parameters]
     if missing:
         raise ValueError(f"the model parameters lack {', '.join(missing)}")
@@ -57,10 +58,13 @@ def declarations(parameters):
         raise ValueError(f"frequency_hz does not ascend: {frequencies}")
     wake_delay = positive(WAKE_DELAY, parameters[WAKE_DELAY])
 
+    def number(value):
+        return repr(value) if digits is None else f"{value:.{digits}g}"
+
     values = {"POINTS": str(points)}
     for key, name in TABLES.items():
-        values[name] = "'{" + ", ".join(repr(value) for value in tables[key]) + "}"
-    values["WAKE_DELAY"] = repr(wake_delay)
+        values[name] = "'{" + ", ".join(number(value) for value in tables[key]) + "}"
+    values["WAKE_DELAY"] = number(wake_delay)
     return values
 
 

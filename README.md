@@ -58,6 +58,7 @@ modulus by the period jitter that the seeded noise sources of the benches cause,
 | startup | 3.99 to 4.01 | 4.0017 | power_up | ff_hot | extracted core | met |
 | stability | at least 45 deg | 99.9 deg | stability | ss_cold | extracted core | met |
 | model_agree | at most 20 % | 4.83 % | model | tt | model against extracted core | met |
+| model_defaults_agree (the project's row: the model as shipped, with its own defaults) | at most 20 % | 4.83 % | model | tt | model against extracted core | met |
 | div5_tt | 4.99 to 5.01 | 5.0050 | div | tt | extracted core | met |
 | swallow, logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | not measured | | | | not built, pending |
 | div_2g5_slow (stretch) | 3.99 to 4.01 | 4.0032 (ss_hot), 4.0020 (ss_cold) | div | ss_cold, ss_hot | extracted core | met |
@@ -115,6 +116,7 @@ master-slave divider's outputs.
     make crossings          # the crossed process, supply, temperature and resistor corners (doc/crossings.md)
     make model-sensitivity  # the model bench at tt, ss_hot and ff_hot against the window (doc/model_sensitivity.csv)
     make model-fault        # the model bench on a patched clone with the coupling capacitors at 1 x 1 um (doc/model_fault.md)
+    make model-defaults     # the model's parameter defaults typed out from the model bench's tt run of make test
     make div5               # division by five at 1.0 and 2.0 GHz, every corner, with the request margin (doc/div5.md)
     make park               # pd rising at four points of the output period, tt and ss_cold (doc/park.md)
     make first-pulse        # the first pulse after wake-up at ss_cold, 2.0 and 2.5 GHz (doc/first_pulse.md)
@@ -154,7 +156,7 @@ Benches) it took 54 min 24 s.
 | cells/ | one subcircuit a block, and the top |
 | benches/ | division, wake, power_up and stability decks, the model bench's buffer and clocked-core decks, and the phase and park records' decks |
 | meas/ | measurement module, the model bench, the record and plot scripts |
-| model/ | the real-number model, its Verilator testbench and the Python wrapper that builds and runs it |
+| model/ | the real-number model, whose parameter defaults are the model bench's tt set, its Verilator testbench, the Python wrapper that builds and runs it, and the script that types the defaults out |
 | design/ | the core's analysis, its device fit decks, the noise sizing of the benches, the phase selector's pattern and move decks, and the configurations of the sensitivity window, the crossed corners and the records |
 | rtl/ | the modulus logic, its Yosys script, the script that types its gate netlist out as SPICE, and its step deck |
 | layout/ | the core's Magic script, the merging of its extracted fingers and its picture script |

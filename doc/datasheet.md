@@ -274,6 +274,7 @@ Min and max are taken over the five corners, and typ is the tt figure.
 | Division ratio after vdd ramps up (startup) | 3.99 to 4.01 | 3.9990 | 4.0015 | 4.0017 | power_up | extracted core |
 | Phase margin of the self-bias loops (stability) | at least 45 deg | 99.9 deg | 109.6 deg | 115.0 deg | stability | extracted core |
 | Model against transistors at 1.5 GHz, tt (model_agree) | at most 20 % | | 4.83 % | | model | model, extracted core |
+| Model with its own defaults against transistors at 1.5 GHz, tt (model_defaults_agree) | at most 20 % | | 4.83 % | | model | model, extracted core |
 | Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | 5.0050 | | div | extracted core |
 | Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 4.0020 (ss_cold) | | 4.0032 (ss_hot) | div | extracted core |
 | Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 29.07 mV | | model | model |
@@ -437,7 +438,7 @@ converter is clocked by the buffer's own limiter, whose gates are driven in
 series with the outputs of the first stage (input pins grounded), and searched for its least dividing
 clock to 7 %. One core run with no clock gives its own frequency, and the wake bench gives the
 wake-up delay. The bench then searches the whole chain on transistors for its least dividing input at
-1.5 GHz to 5 %, runs the model's own search, and prints agree_pct. A search run judges 8 output
+1.5 GHz to 5 %, runs the model's own search, and prints agree_pct and defaults_agree_pct. A search run judges 8 output
 periods after 25 ns, where the division rows judge 48 after 40 ns, so that the bench fits in CI. Each
 deck holds pd high for its first 5 ns, so the logic starts in reset, and ready releases out 10.7 to
 14.7 ns later. The core runs take the top's wire estimates from the same subcircuit as the top
@@ -457,8 +458,16 @@ parameters into `prescaler_parameters.svh` and builds the model with its testben
 
 The core's own frequency is 0.928 GHz, and the wake-up delay 15.27 ns. The pins see 0.964 (2.5 GHz) to 0.978 (1.0 GHz) of the source EMF.
 
+The module's parameter defaults are this tt set, written by the model bench of the CI run named in
+the README to model_parameters.json in its run folder and typed out to six significant digits by
+`model/defaults.py` (`make model-defaults`). A model instantiated with no parameter given therefore
+stands for the typical corner. Other corners take the parameters that the model bench makes there,
+passed as overrides as `model/bench.sv` does. The unit tests pass their own synthetic set
+(tests/cases/model_parameters.json) explicitly.
+
 The same bench searches the whole chain on transistors at 1.5 GHz to 5 % and compares it with the
-model's own search:
+model's own search, once with the parameters that it made and once with the module as shipped, built
+with no parameter given (MODEL_DEFAULTS defined in `model/bench.sv`):
 
 | Figure at 1.5 GHz, tt | Value |
 |---|---|
@@ -466,6 +475,8 @@ model's own search:
 | Clock at the core at that input, transistors | 0.1007 Vppd |
 | Least dividing input, model | 13.80 mVppd |
 | agree_pct = 100 abs(model / transistors - 1) | 4.83 % (limit 20 %) |
+| Least dividing input, model with its own defaults | 13.80 mVppd |
+| defaults_agree_pct, the same with the model's own defaults | 4.83 % (limit 20 %) |
 
 Before the top's wire estimates became one subcircuit, the core runs loaded the drains with 8 fF of
 wire where the chain has 2 fF, the core ran free at 0.889 GHz in them, and agree_pct read 14.91 %.

@@ -504,3 +504,14 @@ still see a slip. The core runs keep only the core's and the latches' noise, so 
 clock is taken with less noise than the chain's search. agree_pct reads 14.91 % at tt (model bench,
 this design), against 5.69 % for the earlier design, whose 1.5 GHz point lay within 0.6 % of twice
 the core's own frequency.
+
+**The model's defaults were the unit tests' set.** `model/prescaler.sv` carried as its parameter
+defaults the synthetic set of the unit tests (LEAST_CLOCK 0.03 Vppd at 1.5 GHz, FREE_FREQUENCY 0.74
+GHz, WAKE_DELAY 7 ns). The model bench overrode every parameter through an include file that it
+writes under build/, and the unit tests pass the synthetic set on purpose, so no check ran the module
+as shipped. Built alone, it divided at 1.5 GHz from 3.87 mVppd against 14.50 mVppd on transistors
+(defaults_agree_pct 73.32 %, model bench at tt, signoff sim) and woke 7 ns after pd fell, where the
+chip takes 15.27 ns. The model bench now also searches the module with no parameter given, the
+project's row model_defaults_agree holds that agreement to 20 % at tt, and the defaults are the
+bench's tt set, typed out to six significant digits by `model/defaults.py`. The module as shipped
+then divided from 13.80 mVppd, defaults_agree_pct 4.83 % (model bench at tt, signoff sim).
