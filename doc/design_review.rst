@@ -330,3 +330,9 @@ Faults found in the landed design after the four reviews.
      - model agreement
      - Defaults typed out from the model bench's tt set.
      - model_defaults_agree
+   * - B2
+     - With mc changing every output period, the converter's coupled input level follows the duty
+       cycle, so out's edges move by more than 0.01 of an input period.
+     - blocks swallow
+     - None yet.
+     - swallow (not built, pending)

@@ -33,7 +33,10 @@ hand-written SPICE for ngspice 45 on the kit's devices, one subcircuit a file in
 subcircuit that the benches which rebuild part of the chain use too. The modulus logic is
 SystemVerilog (`rtl/presc_dmlogic.sv`), mapped by Yosys on sky130_fd_sc_hd at build time and simulated
 in every chain bench as the kit's transistors. Its own bench, its reset test, its flow, its planted
-fault and the swallow bench are not built yet and stand in `signoff/pending`.
+fault and the swallow bench are not built yet and stand in `signoff/pending`. The swallow row also
+fails with the present converter: with mc changing from one output period to the next, the
+converter's coupled input level follows the duty cycle, so out's edges move by more than 0.01 of an
+input period, though each period holds the commanded count (datasheet, Division by five).
 
 ## Results
 
@@ -60,7 +63,8 @@ modulus by the period jitter that the seeded noise sources of the benches cause,
 | model_agree | at most 20 % | 4.83 % | model | tt | model against extracted core | met |
 | model_defaults_agree (the project's row: the model as shipped, with its own defaults) | at most 20 % | 4.83 % | model | tt | model against extracted core | met |
 | div5_tt | 4.99 to 5.01 | 5.0050 | div | tt | extracted core | met |
-| swallow, logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | not measured | | | | not built, pending |
+| swallow | 0 periods off the command | not measured | | | | not built, pending; fails with the present converter |
+| logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | not measured | | | | not built, pending |
 | div_2g5_slow (stretch) | 3.99 to 4.01 | 4.0032 (ss_hot), 4.0020 (ss_cold) | div | ss_cold, ss_hot | extracted core | met |
 | model_sens_1g0 (stretch) | at most 100 mV | 29.07 mV | model | tt | model | met |
 

@@ -278,7 +278,8 @@ Min and max are taken over the five corners, and typ is the tt figure.
 | Division by five at 2.0 GHz, tt, mc high (div5_tt) | 4.99 to 5.01 | | 5.0050 | | div | extracted core |
 | Division ratio at 2.5 GHz, slow corners (div_2g5_slow, stretch) | 3.99 to 4.01 | 4.0020 (ss_cold) | | 4.0032 (ss_hot) | div | extracted core |
 | Sensitivity at 1.0 GHz, tt (model_sens_1g0, stretch) | at most 100 mV | | 29.07 mV | | model | model |
-| Swallow, modulus logic and flow rows | | | not built | | | |
+| Periods against the command with mc changing each output period (swallow) | none | | not built; fails with the present converter (Division by five) | | | |
+| Modulus logic and flow rows | | | not built | | | |
 
 All inputs are 200 mVppd. The phase margin is that of the worst loop at each corner. Loops whose
 gain stays below one (the converter's differential loop and the buffer's common-mode loop) are
@@ -289,7 +290,8 @@ with mc low and 5 with mc high, in input periods. Ratios differ from the modulus
 of the seeded noise sources of the benches, and with mc high by the branches' own delays. The duty cycle and supply
 current are taken over the same periods. The wake-up time runs from the fall of pd to the first
 output edge after which every period is four input periods within 5 %. The powered-down current is
-the mean supply current over the 20 ns before pd falls.
+the mean supply current over the 20 ns before pd leaves 90 % of vdd, and most of it is the charge
+that this start of the pd edge draws.
 
 The division bench also prints the differential clock at the core, 0.595 to 0.721 Vppd over the
 corners (clock_swing_vppd), the latch clock at 85 % of its half periods, 0.246 Vppd at ff_hot and
@@ -317,7 +319,9 @@ periods after 40 ns against five input periods:
 | ff_hot | 4.9967 | 4.9955 | 59.52 % | 7.660 mA | 1187 ps |
 
 Every period of the ten runs lies within 4.99 to 5.01 input periods, the band of div5_tt, and out
-never misses or gains an edge. The duty cycle is near 60 %, since out is high for three input periods
+never misses or gains an edge. With mc changing from one output period to the next, the converter's
+coupled input level follows the duty cycle, so out's edges move by more than 0.01 of an input period.
+The count of input periods in each period is still the commanded one. The duty cycle is near 60 %, since out is high for three input periods
 and low for two. The four branches reach out within 0.25 ps of each other at tt. What spread is left
 comes mostly from the master-slave divider, whose master lags the slave by Tin plus 0.9 to 1.6 ps
 and the slave the master by Tin less the same, which alternates the periods by 1 to 1.6 ps, and at
@@ -429,6 +433,9 @@ input frequency fin and the differential swing at the pins, forms the clock at t
 and divides by four while the clock reaches LEAST_CLOCK(fin). Below that the output runs at half the
 core's own frequency FREE_FREQUENCY, so a failure shows as a wrong period. out is low while pd is high
 or the supply or bias is missing, and its first edge comes WAKE_DELAY after pd falls.
+
+The model wakes on changes of inp and inn. Drive inp and inn from a process, as model/bench.sv does.
+In Verilator 5.046, a continuous assignment to them does not wake the model, and out then runs free.
 
 Every parameter comes from block runs that the model bench (`model`, meas/model.py) makes at the
 corner it is called for, through the netlists that signoff hands it. The buffer is run in the whole
