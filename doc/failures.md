@@ -514,4 +514,5 @@ as shipped. Built alone, it divided at 1.5 GHz from 3.87 mVppd against 14.50 mVp
 chip takes 15.27 ns. The model bench now also searches the module with no parameter given, the
 project's row model_defaults_agree holds that agreement to 20 % at tt, and the defaults are the
 bench's tt set, typed out to six significant digits by `model/defaults.py`. The module as shipped
-then divided from 13.80 mVppd, defaults_agree_pct 4.83 % (model bench at tt, signoff sim).
+then divided from 13.80 mVppd, defaults_agree_pct 4.83 % (model bench at tt, signoff sim, and the
+clean-clone CI run named in the README).
