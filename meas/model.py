@@ -580,7 +580,8 @@ def main(argv=None):
         report(results, model)
 
         # The module as shipped, with no parameter given, through the same pins and search. Its search
-        # judges from the chip's wake-up delay, which the module's own must not exceed.
+        # judges from the chip's wake-up delay plus the settling time, so a module that wakes more than
+        # the settling time later than the chip is judged not to divide.
         shipped = verilator.build(None, environment["dir"] / "verilator_defaults")
         fraction = results["buffer"][COMPARISON_FREQUENCY]["input_fraction"]
         defaults, _ = model_search(verilator.simulate, shipped, COMPARISON_FREQUENCY, fraction,
