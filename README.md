@@ -134,8 +134,9 @@ a row is missed, so make ignores its status, and the table fails where a run gav
 The records are made outside CI, each from `signoff sim` runs, and `JOBS=N` sets the runs they start
 at once. `make test` builds the logic, then runs the unit tests beside the sign-off runs, and starts
 the core's configuration once the chain's run has reached its planted faults. `.ci/run` runs `make
-test` on a fresh clone, and with an empty HOME on 8 cores the last run took 22 min 43 s (30 min
-aim), and the three before it 22 min 41 s, 18 min 4 s and 19 min 18 s, with the same figures. The
+test` on a fresh clone, and with an empty HOME on 8 cores the last run took 24 min 18 s (30 min
+aim), and the four before it 22 min 43 s, 22 min 41 s, 18 min 4 s and 19 min 18 s, with the same
+figures. `make sim` in the same clone took 4 min and exited 0. The
 last run's model bench wrote at tt the parameter set that the model's defaults hold, and `make
 model-defaults` on it changed nothing.
 Before the logic's registers, the noise hold and the core's netlist were changed (doc/failures.md,
